@@ -1,0 +1,19 @@
+* enable: VREF settling from the EN rising edge
+.include cells/roan_vref.spice
+
+vdd vdda 0 {vdd}
+ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd})
+ren en_drive en 1k
+vmode mode_drive 0 {mode*vdd}
+rmode mode_drive mode 1k
+xdut vdda 0 en mode vref roan_vref
+cload vref 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 120u
+wrdata settling.dat v(vref) v(en)
+meas tran vref_v avg v(vref) from=115u to=120u
+.endc
+.end

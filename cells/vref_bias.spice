@@ -1,0 +1,56 @@
+* vref_bias: mirror of the core current, tails, mode legs, enable and mode decode
+
+.subckt vref_bias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL
+
+* EN AND MODE DECODE
+xinel ENL EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xipel ENL EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xineh ENH ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xipeh ENH ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xinml MFL MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xipml MFL MODE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xinmh MFH MFL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* DIODE MPD, SUNK BY THE SECOND STAGE
+xrd VDDA SD VSSA sky130_fd_pr__res_high_po w=0.69 l=211                      $ 100k, 0.1 V at 1 uA
+xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6   $ bank unit, 1 uA
+
+* MPD FAST LEG, GATE SWITCHED
+xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=70                      $ 33k, three units
+xmpdf VG GPF SDF VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 as=13.9 ad=13.9 ps=96.6 pd=96.6  $ three units, 3 uA fast
+
+* CORE MIRROR
+xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
+xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6     $ P1, I0 into A
+xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
+xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6     $ P2, I0 into B
+xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211
+xp3a VREF VG S3A VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6  $ P3, three units, 3 I0 into R4
+xr3b VDDA S3B VSSA sky130_fd_pr__res_high_po w=0.69 l=211
+xp3b VREF VG S3B VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6
+xr3c VDDA S3C VSSA sky130_fd_pr__res_high_po w=0.69 l=211
+xp3c VREF VG S3C VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6
+
+* FIRST-STAGE TAIL
+xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=1060                     $ 500k, one fifth of a unit
+xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=2 as=0.93 ad=0.93 ps=6.98 pd=6.98    $ 0.2 uA low power
+xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=117                    $ 56k, nine fifths
+xptf S GPF STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.35 ad=8.35 ps=58.2 pd=58.2  $ +1.8 uA fast
+
+* CURVATURE TAIL
+xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
+xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA
+
+* FAST GATE SWITCH
+xngf GPF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpgf GPF MFL VG VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpgu GPF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ legs off in low power
+
+* POWER-DOWN CLAMPS
+xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ bank off
+xnx X ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ long, low leakage
+xnda DA ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnvr VREF ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+.ends vref_bias

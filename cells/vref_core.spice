@@ -1,0 +1,55 @@
+* vref_core: bandgap core with the op-amp input pair
+
+.subckt vref_core VSSA A B TA TB VREF VRT S DA X
+
+* PNP ARRAY
+xq1 VSSA VSSA A sky130_fd_pr__pnp_05v5_W3p40L3p40       $ Q1, one unit
+xq2a VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40      $ Q2, eight units for ln8
+xq2b VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* dummy ring, shorted
+xqd01 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd02 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd03 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd04 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd05 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd06 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd07 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd08 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd09 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd10 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd11 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd12 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd13 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd14 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd15 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd16 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* PTAT RESISTOR
+xr1 B E2 VSSA sky130_fd_pr__res_high_po w=0.69 l=243               $ R1 115k, PTAT part of I0
+
+* CTAT LEGS, TAPPED AT ALPHA
+xr2at A TA VSSA sky130_fd_pr__res_high_po w=0.69 l=1438.4        $ R2A upper 678k, R2 1.13M, flat first-order slope
+xr2ab TA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=958.5     $ R2A lower 452k, alpha 0.4 for pair headroom
+xr2bt B TB VSSA sky130_fd_pr__res_high_po w=0.69 l=1438.4        $ R2B upper
+xr2bb TB VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=958.5     $ R2B lower
+xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ divider compensation, pair gate cap
+xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* OUTPUT RESISTOR, TAPPED AT BETA
+xr4t VREF VRT VSSA sky130_fd_pr__res_high_po w=0.69 l=281.5      $ R4 upper, 187.5k sets 0.6 V with 3 I0
+xr4b VRT VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=114.3      $ R4 lower, beta 0.29 sets curvature onset
+
+* INPUT PAIR, WELL ON SOURCE
+xmpa DA TA S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6   $ 400 um2 for offset, weak inversion for headroom
+xmpb X TB S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6
+xmpd1 S S S S sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6    $ end dummies
+xmpd2 S S S S sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
+
+.ends vref_core
