@@ -1,0 +1,17 @@
+* mismatch: settled VREF of one sample after enable
+.include cells/roan_vref.spice
+
+vdd vdda 0 {vdd}
+ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd})
+ren en_drive en 1k
+vmode mode_drive 0 {mode*vdd}
+rmode mode_drive mode 1k
+xdut vdda 0 en mode vref roan_vref
+cload vref 0 1p
+
+.control
+save v(vref)
+tran 10n 80u
+meas tran vref_v avg v(vref) from=75u to=80u
+.endc
+.end
