@@ -16,9 +16,13 @@ xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps
 xrd VDDA SD VSSA sky130_fd_pr__res_high_po w=0.69 l=211                      $ 100k, 0.1 V at 1 uA
 xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6   $ bank unit, 1 uA
 
-* MPD FAST LEG, GATE SWITCHED
+* MPD FAST LEG, DRAIN SWITCHED
+* The fast legs on VG keep their gates on VG and switch their drains, so no gate
+* charge is shared with VG at a MODE edge.
 xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=70                      $ 33k, three units
-xmpdf VG GPF SDF VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 as=13.9 ad=13.9 ps=96.6 pd=96.6  $ three units, 3 uA fast
+xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 as=13.9 ad=13.9 ps=96.6 pd=96.6   $ three units, 3 uA fast
+xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpdf DF MFL VG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
@@ -36,16 +40,12 @@ xp3c VREF VG S3C VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 p
 xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=1060                     $ 500k, one fifth of a unit
 xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=2 as=0.93 ad=0.93 ps=6.98 pd=6.98    $ 0.2 uA low power
 xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=117                    $ 56k, nine fifths
-xptf S GPF STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.35 ad=8.35 ps=58.2 pd=58.2  $ +1.8 uA fast
+xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.35 ad=8.35 ps=58.2 pd=58.2  $ +1.8 uA fast
+xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.6 pd=20.6    $ drain switch, about 10 mV
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
 xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA
-
-* FAST GATE SWITCH
-xngf GPF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpgf GPF MFL VG VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpgu GPF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ legs off in low power
 
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ bank off
