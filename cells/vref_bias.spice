@@ -21,8 +21,7 @@ xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=3
 * charge is shared with VG at a MODE edge.
 xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=70                      $ 33k, three units
 xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 as=13.9 ad=13.9 ps=96.6 pd=96.6   $ three units, 3 uA fast
-xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpdf DF MFL VG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ NMOS only, VG stays under 1.1 V
 
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
@@ -41,14 +40,14 @@ xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=1060                     $ 5
 xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=2 as=0.93 ad=0.93 ps=6.98 pd=6.98    $ 0.2 uA low power
 xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=117                    $ 56k, nine fifths
 xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.35 ad=8.35 ps=58.2 pd=58.2  $ +1.8 uA fast
-xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.6 pd=20.6    $ drain switch, about 10 mV
+xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, 18 mV, L 0.5 for leakage
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
 xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA
 
 * POWER-DOWN CLAMPS
-xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ bank off
+xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage
 xnx X ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ long, low leakage
 xnda DA ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnvr VREF ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42

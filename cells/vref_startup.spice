@@ -13,17 +13,21 @@ xqra VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40                   $ replica, 
 xqrb VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * COMPARATOR TAIL
+* An NMOS pair keeps its tail in saturation with A near 0.85 V at -40 C, where a
+* PMOS pair would need more than the supply.
 xpt1 T1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ same stack, wakes in about 0.5 us
 xpt2 T2 ENL T1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpt3 T3 ENL T2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpt4 T4 ENL T3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpt5 CT ENL T4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpt5 NB ENL T4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnb NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnt CN NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58         $ tail, copy of the stack
 
 * COMPARATOR
-xmca SU A CT CT sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6      $ twice the width, starts at A = R
-xmcr M R CT CT sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnm M M VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xns SU M VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmca SU A CN VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ weak inversion, low VGS when hot
+xmcr M R CN VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6      $ twice the width, starts at A = R
+xpm M M VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xps SU M VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * PULL-UP OF X
 * The start-up lifts X, not VG. The second stage then pulls VG down as a Miller
