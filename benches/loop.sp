@@ -36,11 +36,26 @@ cload vref 0 1p
 .nodeset v(vg)={vg_set} v(x)={x_set} v(a)={a_set} v(b)={b_set}
 
 .control
-save v(vref) v(vg) v(x) v(a) v(b) v(vgx) vinj#branch
+save v(vref) v(vg) v(x) v(a) v(b) v(vgx) vinj#branch v(s) v(xbias.st) v(xbias.stf) v(xbias.tf) v(mode) v(vdda)
 
 * SETTLED STATE
 tran 10n 100u
 meas tran vref_v avg v(vref) from=95u to=100u
+
+* TAIL HEADROOM
+let tail_lp = v(xbias.st) - v(s)
+let tail_fast = v(xbias.stf) - v(xbias.tf)
+meas tran tail_lp_v avg tail_lp from=95u to=100u
+meas tran tail_fast_v avg tail_fast from=95u to=100u
+* the fast leg counts only when it runs
+let tail_vsd_v = tail_lp_v
+let mode_end = v(mode)[length(v(mode)) - 1] - v(vdda)[length(v(vdda)) - 1] / 2
+if mode_end > 0
+  if tail_fast_v < tail_vsd_v
+    let tail_vsd_v = tail_fast_v
+  end
+end
+print tail_vsd_v
 let vg_end = v(vg)[length(v(vg)) - 1]
 let x_end = v(x)[length(v(x)) - 1]
 let a_end = v(a)[length(v(a)) - 1]
