@@ -9,15 +9,16 @@ vmode mode_drive 0 {mode*vdd}
 rmode mode_drive mode 1k
 
 * ROAN_VREF WIRING, OPENED AT THE OP-AMP OUTPUT
-xcore 0 a b ta tb vref vrt s da x vref_core
+xcore 0 a b ta tb tc vref vrt s da x vref_core
 xbias vdda 0 en mode vg a b vref s cs x da enl mfh mfl vref_bias
 xopamp vdda 0 vgx x da mfh mfl vref_opamp
-xcurv 0 cs ta vrt vref vref_curv
+xcurv 0 cs tc vrt vref vref_curv
 xstart vdda 0 enl x da a vref_startup
 cwa a 0 40f
 cwb b 0 40f
 cwta ta 0 15f
 cwtb tb 0 15f
+cwtc tc 0 10f
 cwvg vg 0 80f
 cwx x 0 30f
 cwda da 0 30f

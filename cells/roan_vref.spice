@@ -1,10 +1,10 @@
 * roan_vref: 0.6 V curvature-compensated bandgap reference
 
 .subckt roan_vref VDDA VSSA EN MODE VREF
-xcore VSSA A B TA TB VREF VRT S DA X vref_core
+xcore VSSA A B TA TB TC VREF VRT S DA X vref_core
 xbias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL vref_bias
 xopamp VDDA VSSA VG X DA MFH MFL vref_opamp
-xcurv VSSA CS TA VRT VREF vref_curv
+xcurv VSSA CS TC VRT VREF vref_curv
 xstart VDDA VSSA ENL X DA A vref_startup
 
 * ESTIMATED WIRE LOADS
@@ -12,6 +12,7 @@ cwa A VSSA 40f
 cwb B VSSA 40f
 cwta TA VSSA 15f
 cwtb TB VSSA 15f
+cwtc TC VSSA 10f
 cwvg VG VSSA 80f
 cwx X VSSA 30f
 cwda DA VSSA 30f

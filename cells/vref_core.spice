@@ -1,6 +1,6 @@
 * vref_core: bandgap core with the op-amp input pair
 
-.subckt vref_core VSSA A B TA TB VREF VRT S DA X
+.subckt vref_core VSSA A B TA TB TC VREF VRT S DA X
 
 * PNP ARRAY
 xq1 VSSA VSSA A sky130_fd_pr__pnp_05v5_W3p40L3p40       $ Q1, one unit
@@ -35,16 +35,18 @@ xqd16 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr1 B E2 VSSA sky130_fd_pr__res_high_po w=0.69 l=243               $ R1 115k, PTAT part of I0
 
 * CTAT LEGS, TAPPED AT ALPHA
-xr2at A TA VSSA sky130_fd_pr__res_high_po w=0.69 l=1438.4        $ R2A upper 678k, R2 1.13M, flat first-order slope
-xr2ab TA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=958.5     $ R2A lower 452k, alpha 0.4 for pair headroom
-xr2bt B TB VSSA sky130_fd_pr__res_high_po w=0.69 l=1438.4        $ R2B upper
-xr2bb TB VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=958.5     $ R2B lower
+xr2at A TC VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1         $ R2A top 448k, R2 1.12M for a flat slope
+xr2am TC TA VSSA sky130_fd_pr__res_high_po w=0.69 l=474.5        $ R2A middle 224k, curvature tap at 0.6
+xr2ab TA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1      $ R2A bottom 448k, alpha 0.4 for pair headroom
+xr2bt B TCB VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1        $ R2B, same segments as R2A
+xr2bm TCB TB VSSA sky130_fd_pr__res_high_po w=0.69 l=474.5
+xr2bb TB VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1
 xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ divider compensation, pair gate cap
 xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * OUTPUT RESISTOR, TAPPED AT BETA
-xr4t VREF VRT VSSA sky130_fd_pr__res_high_po w=0.69 l=281.5      $ R4 upper, 187.5k sets 0.6 V with 3 I0
-xr4b VRT VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=114.3      $ R4 lower, beta 0.29 sets curvature onset
+xr4t VREF VRT VSSA sky130_fd_pr__res_high_po w=0.69 l=213.9      $ R4 upper, 187.5k sets 0.6 V with 3 I0
+xr4b VRT VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=182.0      $ R4 lower, beta 0.46 sets curvature onset
 
 * INPUT PAIR, WELL ON SOURCE
 xmpa DA TA S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6   $ 400 um2 for offset, weak inversion for headroom
