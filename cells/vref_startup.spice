@@ -9,7 +9,7 @@ xpl2 L2 ENL L1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 
 xpl3 L3 ENL L2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpl4 L4 ENL L3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpl5 R ENL L4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xqra VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40                   $ replica, two units, a thirteenth of Q1 density
+xqra VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40                   $ replica, two units, a seventh of Q1 density
 xqrb VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * COMPARATOR TAIL

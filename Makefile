@@ -1,0 +1,22 @@
+CONFIG := signoff/roan_vref.toml
+
+.PHONY: sim test pytest signoff clean doc
+
+sim:
+	signoff sim $(CONFIG) enable --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build
+
+# after a signoff run: README table and plots
+doc:
+	python3 doc/results.py
+	python3 doc/plots.py

@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Runs named here are `signoff sim` runs of the benches at the corner given, or short block runs of the cells in ngspice with the kit's combined library, as the entry says.
+
+## Fast Miller leg parked on the mirror diode (op-amp, tt, low-power mode)
+- Failed: the first cut oscillated from enable, VREF swinging 0.38 to 0.78 V at about 20 kHz, and the double-injection loop gain showed a right-half-plane pole pair near 3 kHz.
+- Cause: in low-power mode the idle fast leg Ccf (2 pF) was parked with its lower plate on DA so that it stayed at X's voltage. That couples VG into DA, the mirror inverts it into X, and the net Miller capacitance became Cc - Ccf, which is negative.
+- Fix: first the idle leg was left floating. Then the leg was dropped (see below).
+
+## Gate-switched mode legs (bias and op-amp, tt, modestep)
+- Failed: a low-power to fast switch moved VREF by 917 mV.
+- Cause: the fast MPD leg and the fast tail leg had their gates switched between VDDA and VG, and the fast load legs theirs between VSSA and DA. At the switch, about 1.3 pF of gate charge at 1.8 V was shared with VG, which jumped by about 0.35 V and nearly turned the bank off.
+- Fix: every mode leg keeps its gate on its working node and switches its drain. The step is now 89 to 152 mV at the three corners, still far over the project's 6 mV row, because the tenfold tail step moves the pair's source by about 0.13 V and its gate capacitance kicks both R2 taps. A slower MODE edge (1 us) was tried and made it worse (518 mV), since the legs then turned on at different times. This stays open.
+
+## Fast Miller leg dropped (op-amp, every corner, loop)
+- Failed: with the fast leg connected (0.5 pF) the fast-mode phase margin at tt was 48.8 degrees, against 63.8 degrees with Cc alone, and the floating leg added its own kick at each MODE switch.
+- Cause: the fast crossover with one Cc is near 330 kHz, since the low-power crossover is only 58 kHz, and the phase there is set by the mirror and VG poles, which scale with the fast currents. A lower crossover bought nothing.
+- Fix: one Cc (1 pF, 80 kOhm nulling resistor) for both modes, with its companion on DA. This changes the plan's fix of its third review finding, which assumed a fast crossover of 1.2 to 1.5 MHz with one Cc.
+
+## Start-up limit cycle with a strong pull-down (start-up, tt, low-power mode)
+- Failed: with the VG pull-down at W 0.42 / L 4, VREF cycled between 0.4 and 1.1 V with a period of about 2.5 us and never settled.
+- Cause: the pull-down overshoots I0 several times over before the comparator releases. The low-power first stage (0.2 uA tail) then slews X to ground, I0 collapses, node A falls under the replica, and the start-up engages again.
+- Fix: see the start-up entries below. The replica is two pnp units, which puts A about 25 mV further above the release point in normal operation.
+
+## Clamping X from the start-up output (start-up, tt, both modes)
+- Failed: VREF settled at 0.35 V in both modes, a half-on state that the enable bench's window on vref_v caught.
+- Cause: an NMOS holding X at ground while the start-up output was high was meant to stop Cc from pulling X below ground as VG falls. Near the release point the comparator is linear, and the clamp and the loop found a common operating point.
+- Fix: removed. The start-up now ties X to DA instead, which is a neutral state of the op-amp, so no such point exists.
+
+## PMOS start-up comparator at -40 C (start-up, tt at -40 C, fast mode)
+- Failed: VREF stayed near 1.3 V from -40 to -25 C in fast mode and never settled, which the tempco bench showed as 6383 ppm/C.
+- Cause: node A sits near 0.83 V there, and the PMOS comparator's tail then needed more than the 1.8 V supply. Both inputs starved, the wider A side won, and the start-up never released.
+- Fix: an NMOS comparator with a PMOS mirror. Its tail is copied from the leaker stack through an NMOS mirror.
+
+## Leakage of minimum-length switches (bias, ff_hot, low-power mode)
+- Failed: the low-power TC at ff_hot was 47 ppm/C, over the 40 ppm/C row, with VREF rising 2.5 mV above 100 C.
+- Cause: the fast tail leg's drain switch (W 10, L 0.15) leaked 253 nA into the pair's source, more than the 200 nA low-power tail, and the MPD leg's PMOS switch and the VG pull-up leaked 57 and 28 nA into VG. The load then ran at twice its density and X sat 60 mV below DA.
+- Fix: switches and clamps that sit off in operation are L 0.5 (79 pA at ff, 125 C), and the MPD leg's switch is an NMOS alone. The row read 12.2 ppm/C there in the next run, before the curvature change below.
+
+## DC temperature sweep (tempco bench, every corner)
+- Failed: the first tempco bench used `.dc temp`, and the sweep jumped between neighbouring temperatures by up to 30 mV in fast mode, giving hundreds of ppm/C. Tighter tolerances moved the false points without removing them.
+- Cause: the circuit has a running and a zero-current state, and the DC solver lands between them.
+- Fix: each of the 34 points is a transient from enable, averaged over its last 5 us.
+
+## First-order slope and curvature (core, tt)
+- Failed: with R2 = 1.2 MOhm the first DC sweep rose by 10.4 mV from -40 to 125 C (101 ppm/C). After R2 was set to 1.13 MOhm (11.7 ppm/C), the larger NMOS load removed an op-amp offset drift that had happened to flatten the bow, and the low-power TC at tt rose to 19.9 ppm/C.
+- Cause: with its gate on the op-amp tap (0.4 VBE1), the curvature pair's exponent moves by only 0.76 mV/K, too slowly to cancel the bow.
+- Fix: the curvature pair has its own R2 tap at 0.6, R2 = 1.12 MOhm and the R4 tap at 0.46, from a sweep of R2 and beta. The rows are now 4.8 to 7.3 ppm/C at every corner in both modes.
+
+## Nulling resistor (op-amp, ff_hot, fast mode)
+- Failed: with a 150 kOhm nulling resistor the small-signal phase margin rose to 59 degrees at ff_hot, but after the start-up overshoot the circuit rang at about 4 MHz around VREF = 1.2 V and never settled.
+- Fix: 80 kOhm, which settles at every corner.
+
+## Fast-mode settling from enable (start-up and loop, every corner)
+The row is 4 us. The attempts, with the enable bench in fast mode:
+1. VG pull-down through an NMOS (W 0.42, L 8 and L 12), replica fed by eight-device leakers: 10.4 and 10.95 us at tt. The leakers took 2 us to wake, and Cc pulled X to -0.5 V as VG fell, so the loop started 1.1 V away from its working point.
+2. Pull-up of X instead of VG (L 4 and L 8): 11.3 and 10.1 us at tt, with VREF overshooting to 1.48 V because DA, loaded by the companion capacitor, was still at ground when the start-up released.
+3. Five-device leakers (wake in 0.6 us), pull-up of X with X tied to DA while the start-up is on: 7.1 us at tt, and 6.8 to 7.5 us over the corners with the later changes. VG now falls in 0.6 us, but node A lags VG, so I0 still overshoots to about 2.5 times its value before the release.
+Two more trials were not kept: the pull-up into DA instead of X made the start-up and the loop oscillate (VREF 0.39 to 0.54 V), and a skewed inverter that stops the pull-up before the tie opens gave 5.3 us at tt but 9.7 us at ss_cold. A larger divider compensation capacitor (1.46 pF) gave 5.2 us at tt and 9.3 us at ss_cold, because the MIM and the pair's gate capacitance follow different corners. The row stays open at 7.5 us.
