@@ -38,7 +38,7 @@ First review
    * - 5
      - Start-up released on I0 leaves half of all parts half on, and no row sees it.
      - high
-     - Release when node A rises above a replica VBE at about a seventh of the current density of Q1. Every bench prints vref_v, and the project holds it to a window.
+     - Release when node A rises above a replica VBE at about an eighth of the current density of Q1. Every bench prints vref_v, and the project holds it to a window.
      - startup at every corner; the project's vref_v rows; mismatch samples from the zero-current state held to the window.
    * - 6
      - Planted faults that reach no bench or move no model figure.
