@@ -44,7 +44,7 @@ First review
      - Planted faults that reach no bench or move no model figure.
      - high
      - Circuit faults: start-up pull-down removed, curvature tail ten times too wide. Layout fault: one Q2 unit unconnected.
-     - not yet: each fault is listed in signoff/pending until the row it must fail is met at every corner, and the layout fault until the core is drawn.
+     - The start-up fault is planted (tests/faults/startup_removed.patch) and fails the supply bench's VREF window at tt and ss_cold. The curvature fault waits for the model, and the layout fault for the drawn core; both are listed as open.
    * - 7
      - MODE and EN edges disturb X and I0; a quick re-enable starts from a state no bench used.
      - medium

@@ -56,4 +56,9 @@ The row is 4 us. The attempts, with the enable bench in fast mode:
 1. VG pull-down through an NMOS (W 0.42, L 8 and L 12), replica fed by eight-device leakers: 10.4 and 10.95 us at tt. The leakers took 2 us to wake, and Cc pulled X to -0.5 V as VG fell, so the loop started 1.1 V away from its working point.
 2. Pull-up of X instead of VG (L 4 and L 8): 11.3 and 10.1 us at tt, with VREF overshooting to 1.48 V because DA, loaded by the companion capacitor, was still at ground when the start-up released.
 3. Five-device leakers (wake in 0.6 us), pull-up of X with X tied to DA while the start-up is on: 7.1 us at tt, and 6.8 to 7.5 us over the corners with the later changes. VG now falls in 0.6 us, but node A lags VG, so I0 still overshoots to about 2.5 times its value before the release.
-Two more trials were not kept: the pull-up into DA instead of X made the start-up and the loop oscillate (VREF 0.39 to 0.54 V), and a skewed inverter that stops the pull-up before the tie opens gave 5.3 us at tt but 9.7 us at ss_cold. A larger divider compensation capacitor (1.46 pF) gave 5.2 us at tt and 9.3 us at ss_cold, because the MIM and the pair's gate capacitance follow different corners. The row stays open at 7.5 us.
+Two more trials were not kept: the pull-up into DA instead of X made the start-up and the loop oscillate (VREF 0.39 to 0.54 V), and a skewed inverter that stops the pull-up before the tie opens gave 5.3 us at tt but 9.7 us at ss_cold. A larger divider compensation capacitor (1.46 pF) gave 5.2 us at tt and 9.3 us at ss_cold, because the MIM and the pair's gate capacitance follow different corners. Pull-ups sized per mode so that the second stage sinks only its working current (0.1 uA in low-power mode, 1 uA more in fast mode) removed the overshoot but slowed the start: 8.8 us at tt in fast mode, 52 us in low-power mode, and no settling at all at ss_cold in low-power mode. The row stays open at 7.5 us.
+
+## Mismatch (core and op-amp, tt, 30 fixed seeds)
+- Failed: sigma/mean of VREF is 2.33 % against the 2 % row. An earlier version read 1.91 % before the curvature network changed; since every new device shifts the seeded draws, most of that gap is the scatter of a 30-sample estimate.
+- Cause: shifting one device's threshold by 1 mV in an operating-point run moves VREF by 15.3 mV for the input pair, 11.7 mV for the NMOS load, 5.0 and 1.8 mV for P2 and P1, and 1.1 mV for each P3 unit. With the single-device spreads from 30-seed runs (0.35 mV for the W 200 / L 2 pfet, 0.55 mV for the W 2 / L 20 nfet, 0.94 mV for the bank unit), the pair gives about 1.3 %, the load 1.5 %, P1 and P2 0.8 % and P3 0.3 %, 2.2 % in all.
+- Tried: a pair of 600 um2 each dropped the fast-mode phase margin at ff_hot to 46 degrees, and a load of two W 2 / L 20 devices in series (80 um2) dropped it to 32 degrees, through the taps' and DA's larger capacitance. Both were reverted. The row stays open.
