@@ -3,7 +3,7 @@
 .subckt vref_bias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL
 
 * EN AND MODE DECODE
-xinel ENL EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xinel ENL EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum, static inputs
 xipel ENL EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xineh ENH ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xipeh ENH ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -24,7 +24,7 @@ xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 as=13.9 ad=13.9 ps=96.6 pd
 xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ NMOS only, VG stays under 1.1 V
 
 * CORE MIRROR
-xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
+xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211                                         $ 100k, as MPD
 xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6     $ P1, I0 into A
 xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6     $ P2, I0 into B
@@ -49,7 +49,7 @@ xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.5
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage
 xnx X ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ long, low leakage
-xnda DA ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnvr VREF ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnda DA ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42        $ long, low leakage
+xnvr VREF ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ long, low leakage
 
 .ends vref_bias
