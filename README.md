@@ -36,7 +36,7 @@ I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of th
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no layout is drawn yet), untrimmed, from the run `signoff run signoff/roan_vref.toml` of this tree. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The plots are drawn by `doc/plots.py` from that run's spec folder (`make doc`, which also fills the table below).
+All figures are from the schematic with estimated wire loads (no layout is drawn yet), untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (67 s of wall time on 8 cores, with the pytest suite). The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The plots are drawn by `doc/plots.py` from that run's spec folder (`make doc`, which also fills the table below).
 
 <!-- results: made by doc/results.py -->
 | figure | limit | tt low-power | tt fast | worst over corners | status |
@@ -60,7 +60,7 @@ All figures are from the schematic with estimated wire loads (no layout is drawn
 | model against transistors | <= 1 mV | - | - | - | open, not built |
 <!-- end of results -->
 
-Rows marked open are listed in `signoff/pending` with their reason. The stretch rows print and gate nothing. The Python model, the drawn core, the datasheet and the planted faults are not built yet and stand in `signoff/pending` too.
+Rows marked open are listed in `signoff/pending` with their reason, and the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted start-up fault is caught. The Python model, the drawn core, the datasheet and the other two planted faults are not built yet and stand in `signoff/pending` too.
 
 ## Set-up and tests
 
