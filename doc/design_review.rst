@@ -74,10 +74,10 @@ Second review
      - Fix
      - Covered by
    * - 10
-     - Low-power mode, tt, ripple on VDDA: VG follows VDDA and X does not, so the whole ripple drives Cc and the first stage must supply it. A block run of the circuit without the companion capacitor gave 8.6 dB at 10 kHz.
+     - Low-power mode, ripple on VDDA: VG follows VDDA and X does not, so the whole ripple drives Cc and the first stage must supply it. The psrr bench without the companion capacitor gives 7.2 to 9.2 dB at 10 kHz over the three corners.
      - high
-     - A capacitor equal to Cc from VDDA to the mirror diode DA, so the mirror cancels the ripple current at X. The fast leg has its own companion, switched with it. The same block run gave 35.3 dB with the companion.
-     - psrr_10k at every corner.
+     - A capacitor equal to Cc from VDDA to the mirror diode DA, so the mirror cancels the ripple current at X. With it the row reads 32.9 to 34.2 dB.
+     - psrr_10k at every corner, and the planted fault that removes the companion (tests/faults/companion_removed.patch), which that row catches.
    * - 11
      - ss, -40 C, 1.62 V: 0.3 V of degeneration at 1 uA leaves the tail in triode and VG near 0.2 V.
      - high

@@ -60,7 +60,7 @@ All figures are from the schematic with estimated wire loads (no layout is drawn
 | model against transistors | <= 1 mV | - | - | - | open, not built |
 <!-- end of results -->
 
-Rows marked open are listed in `signoff/pending` with their reason, and the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted start-up fault is caught. The Python model, the drawn core, the datasheet and the other two planted faults are not built yet and stand in `signoff/pending` too.
+Rows marked open are listed in `signoff/pending` with their reason, and the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted faults that remove the start-up pull-up and the Miller capacitor's supply companion are caught. The Python model, the drawn core, the datasheet and the curvature and layout faults are not built yet and stand in `signoff/pending` too.
 
 ## Set-up and tests
 
