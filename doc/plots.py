@@ -20,6 +20,16 @@ def table(path):
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
+def finish(figure, axes, xlabel, ylabel, title, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+
+
 def main():
     spec = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/roan_vref/spec"
 
@@ -28,13 +38,8 @@ def main():
     for mode, label in MODES.items():
         sweep = table(spec / f"tempco/tt_mode_{mode}_vdd_1.8/tempco.dat")
         axes.plot(sweep["temperature"], sweep["vref"] * 1e3, marker=".", label=label)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("tt, 1.8 V, settled VREF (schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/vref_temperature.png")
+    finish(figure, axes, "temperature (C)", "VREF (mV)", "tt, 1.8 V, settled VREF (schematic)",
+           "vref_temperature.png")
 
     # ENABLE TRANSIENT
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -43,13 +48,8 @@ def main():
         axes.plot(run["time"] * 1e6, run["v(vref)"], label=label)
     axes.set_xlim(0, 40)
     axes.set_ylim(-0.05, 1.6)
-    axes.set_xlabel("time (us), EN rises at 2 us")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("tt, 1.8 V, 1 pF load (schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/enable_tt.png")
+    finish(figure, axes, "time (us), EN rises at 2 us", "VREF (V)", "tt, 1.8 V, 1 pF load (schematic)",
+           "enable_tt.png")
 
 
 if __name__ == "__main__":
