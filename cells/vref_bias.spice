@@ -44,7 +44,7 @@ xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=2
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
-xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA
+xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA; 0.10 V across it at ss_cold, 28 mV over saturation
 
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage

@@ -3,7 +3,7 @@
 .subckt vref_opamp VDDA VSSA VG X DA MFH MFL
 
 * MIRROR LOAD
-xnla DA DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ load unit, 0.1 uA, strong inversion, 40 um2 for offset
+xnla DA DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ load unit, 0.1 uA, moderate inversion, 40 um2 for offset
 xnlb X DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnlfa LFA DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=2 as=0.52 ad=0.52 ps=4.18 pd=4.18     $ fast legs, short to keep DA light
 xnlfb LFB DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=2 as=0.52 ad=0.52 ps=4.18 pd=4.18

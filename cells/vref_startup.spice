@@ -13,8 +13,9 @@ xqra VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40                   $ replica, 
 xqrb VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * COMPARATOR TAIL
-* An NMOS pair keeps its tail in saturation with A near 0.85 V at -40 C, where a
-* PMOS pair would need more than the supply.
+* An NMOS pair keeps working with A near 0.85 V at -40 C, where a PMOS pair would
+* need more than the supply. At 125 C, with A near 0.47 V, its tail drops into
+* triode (71 mV across it at ff) and the comparison still holds.
 xpt1 T1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ same stack, wakes in about 0.5 us
 xpt2 T2 ENL T1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpt3 T3 ENL T2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42

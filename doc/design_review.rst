@@ -33,7 +33,7 @@ First review
    * - 4
      - Mismatch of a 100 um2 pair gives about 1.7 % RSS, so about one seed in ten reads over 2 %.
      - medium
-     - Pair of 400 um2 each (W 200, L 2), P bank degenerated, NMOS load in strong inversion.
+     - Pair of 400 um2 each (W 200, L 2), P bank degenerated, NMOS load of 40 um2 in moderate inversion.
      - vref_sigma, 30 fixed seeds.
    * - 5
      - Start-up released on I0 leaves half of all parts half on, and no row sees it.
