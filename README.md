@@ -36,7 +36,7 @@ I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of th
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no layout is drawn yet), untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (66 s of wall time on 8 cores, with the pytest suite). The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The plots are drawn by `doc/plots.py` from that run's spec folder (`make doc`, which also fills the table below).
+All figures are from the schematic with estimated wire loads (no layout is drawn yet), untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (64 s of wall time on 8 cores, with the pytest suite). The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The plots are drawn by `doc/plots.py` from that run's spec folder (`make doc`, which also fills the table below).
 
 <!-- results: made by doc/results.py -->
 | figure | limit | tt low-power | tt fast | worst over corners | status |
