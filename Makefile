@@ -1,6 +1,6 @@
 CONFIG := signoff/roan_vref.toml
 
-.PHONY: sim test pytest signoff clean doc
+.PHONY: sim test pytest signoff clean doc crossings
 
 sim:
 	signoff sim $(CONFIG) enable --corner tt
@@ -20,3 +20,7 @@ clean:
 doc:
 	python3 doc/results.py
 	python3 doc/plots.py
+
+# outside the sign-off run: each block's shortest bench at the crossings
+crossings:
+	python3 crossings/run.py

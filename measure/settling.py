@@ -15,9 +15,10 @@ def crossings(time, signal, level, falling=False):
 
 
 def settling_time(time, output, edge, fraction=0.5, edge_number=1, falling=False,
-                  band=0.002, hold_fraction=0.2, hold_minimum=0.0, drift_fraction=0.5):
+                  band=0.002, hold_fraction=0.2, hold_minimum=0.0, drift_fraction=0.5,
+                  window=None):
     if not (0 < fraction < 1 and edge_number >= 1 and band > 0 and 0 < hold_fraction <= 1
-            and hold_minimum >= 0 and drift_fraction > 0):
+            and hold_minimum >= 0 and drift_fraction > 0 and (window is None or window > 0)):
         raise MeasureError("an option is out of range")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time not increasing")
@@ -30,6 +31,13 @@ def settling_time(time, output, edge, fraction=0.5, edge_number=1, falling=False
     start, end = edges[edge_number - 1], time[-1]
     if not start < end:
         raise MeasureError("edge at end of record")
+    # window after the edge, before the next event
+    if window is not None:
+        if start + window > end:
+            raise MeasureError(f"record ends {(end - start) * 1e6:g} us after the edge,"
+                               f" before the {window * 1e6:g} us window")
+        keep = time <= start + window
+        time, output, end = time[keep], output[keep], time[keep][-1]
     # band around final value
     final = output[-1]
     if final == 0:
@@ -76,6 +84,8 @@ def main():
     parser.add_argument("--hold-minimum-us", type=float, default=0.0, help="shortest hold, us")
     parser.add_argument("--drift-fraction", type=float, default=0.5,
                         help="largest drift over hold, fraction of half band")
+    parser.add_argument("--window-us", type=float,
+                        help="judge only this long after the edge; final value at its end")
     parser.add_argument("--name", default="t_settle_us", help="figure name")
     arguments = parser.parse_args()
     try:
@@ -84,7 +94,8 @@ def main():
         settle = settling_time(time, output, edge, arguments.fraction, arguments.edge_number,
                                arguments.falling, arguments.band_percent / 100,
                                arguments.hold_fraction, arguments.hold_minimum_us * 1e-6,
-                               arguments.drift_fraction)
+                               arguments.drift_fraction,
+                               None if arguments.window_us is None else arguments.window_us * 1e-6)
     except MeasureError as error:
         sys.exit(f"settling: {error}")
     print(f"{arguments.name} = {settle * 1e6:.6g}")

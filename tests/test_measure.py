@@ -229,6 +229,24 @@ def test_recovery_edges(tmp_path):
     assert "missing" in failure(settle(tmp_path, "settle_recovery.dat", "--edge-number", "3"))
 
 
+def test_window(tmp_path):
+    # first rise judged up to 38 us after its edge, before the enable falls
+    window = 38e-6
+    expected = exponential_settle(-1, case.TAU, window)
+    result = settle(tmp_path, "settle_recovery.dat", "--window-us", "38")
+    assert figure(result, "t_settle_us") == pytest.approx(expected, abs=TIME_TOLERANCE)
+    # without the window the fall and the re-enable count
+    assert figure(settle(tmp_path, "settle_recovery.dat"), "t_settle_us") > 50
+    # re-enable, window inside the record
+    recovery = exponential_settle(-1, case.RECOVERY_TAU, 25e-6)
+    result = settle(tmp_path, "settle_recovery.dat", "--edge-number", "2", "--window-us", "25")
+    assert figure(result, "t_settle_us") == pytest.approx(recovery, abs=TIME_TOLERANCE)
+    # window past the end of the record
+    assert "before the" in failure(settle(tmp_path, "settle_recovery.dat", "--edge-number", "2",
+                                          "--window-us", "40"))
+    failure(settle(tmp_path, "settle_recovery.dat", "--window-us", "0"))
+
+
 def test_drift(tmp_path):
     assert "drift" in failure(settle(tmp_path, "settle_drift.dat"))
     # creep alone sets the exit: CREEP * (1 - x / span) = BAND * final
