@@ -57,8 +57,8 @@ def main():
     with open(values) as file:
         for record in csv.DictReader(file):
             found.setdefault(record["row"], []).append(record)
-    lines = [START, "| figure | limit | tt low-power | tt fast | worst over corners | status |",
-             "|---|---|---|---|---|---|"]
+    lines = [START, "| figure | limit | tt low-power | tt fast | worst over corners | source | status |",
+             "|---|---|---|---|---|---|---|"]
     for name, label in ROWS:
         spec = specs[name]
         records = found.get(name, [])
@@ -86,7 +86,9 @@ def main():
             status = "open"
         else:
             status = "met"
-        lines.append(f"| {label} | {bound(spec)} | {pick(0)} | {pick(1)} | {worst} | {status} |")
+        sources = sorted({record["netlist"] for record in records}) or ["-"]
+        source = " and ".join(sources)
+        lines.append(f"| {label} | {bound(spec)} | {pick(0)} | {pick(1)} | {worst} | {source} | {status} |")
     lines.append(END)
     readme = ROOT / "README.md"
     text = readme.read_text()
