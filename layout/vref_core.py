@@ -101,11 +101,13 @@ def interleave(x, y):
 chains = [sum((groups[g] for g in c), []) for c in
           (['xr1'], ['xr4t', 'xr4b'], ['xr2at', 'xr2am', 'xr2ab'], ['xr2bt', 'xr2bm', 'xr2bb'])]
 row = interleave(chains[0], chains[1]) + interleave(chains[2], chains[3])
-row = [dict(row[0], n1='VSSA', n2='VSSA', role='d')] + row + [dict(row[-1], n1='VSSA', n2='VSSA', role='d')]
+end_strip = dict(n1='VSSA', n2='VSSA', role='d')  # dummies
+row = [dict(row[0], **end_strip)] + row + [dict(row[-1], **end_strip)]
 for i, s in enumerate(row):
     s.update(x=i * P, used=set())
 LMAX = max(s['l'] for s in row)
-EXITS = set(PORTS) | {'E2'}
+Q1, Q2 = DEV['xq1'][0][2], DEV['xq2a'][0][2]
+EXITS = set(PORTS) | {Q2}
 
 
 def head(s, end):
@@ -128,7 +130,7 @@ for s in row:
         cuts('mcon', s['x'] + 0.05, y0, s['x'] + W - 0.05, y1, 0.03, 0.06)
     if s['role'] == 'd':
         exits += [(s, 'top', 'VSSA'), (s, 'bot', 'VSSA')]
-for c in chains:
+for c in chains:  # links within a pair at the short end, between units at the long end
     short, long_ = ('bot', 'top') if c[0]['role'] == 'x' else ('top', 'bot')
     for a, b in zip(c, c[1:]):
         end = short if a['unit'] == b['unit'] else long_
@@ -136,9 +138,9 @@ for c in chains:
         b['used'].add(end)
         (ya0, ya1), (yb0, yb1) = head(a, end), head(b, end)
         y0, y1 = max(ya0, yb0), min(ya1, yb1)
-        if abs(b['x'] - a['x'] - P) < 1e-6:
+        if abs(b['x'] - a['x'] - P) < 1e-6:  # neighbours
             box('m1', a['x'] + 0.05, y0, b['x'] + W - 0.05, y1)
-        else:
+        else:  # over the other chain's heads
             box('m2', a['x'] + 0.05, y0, b['x'] + W - 0.05, y1)
             for s in (a, b):
                 cuts('via1', s['x'] + 0.05, y0, s['x'] + W - 0.05, y1, 0.085)
@@ -161,7 +163,6 @@ for x0, y0, x1, y1 in ((GX0, GY0 - 0.3, GX1, GY0), (GX0, GY1, GX1, GY1 + 0.3),
     cuts('licon', x0, y0, x1, y1, 0.065)
 
 # BUSES ABOVE AND BELOW THE STRIPS
-UP = ['VSSA', 'E2', 'A', 'TA', 'TB', 'B']
 side_nets = {e: sorted({n for _, end, n in exits if end == e}) for e in ('top', 'bot')}
 bus_y = {}
 for e, sign in (('top', 1), ('bot', -1)):
@@ -177,7 +178,7 @@ for s, end, n in exits:
     cuts('via1', s['x'] + 0.05, b0, s['x'] + W - 0.05, b1, 0.085)
     bus_x.setdefault((n, end), []).extend([s['x'], s['x'] + W])
 
-for x in (GX0 - 0.15, GX1 + 0.15):
+for x in (GX0 - 0.15, GX1 + 0.15):  # substrate ring to both VSSA buses
     y0, y1 = bus_y['VSSA', 'bot'][0], bus_y['VSSA', 'top'][1]
     box('m1', x - 0.2, y0, x + 0.2, y1)
     cuts('mcon', x - 0.2, GY0, x + 0.2, GY1, 0.06)
@@ -196,21 +197,20 @@ for i in range(5):
     for j in range(5):
         x, y = XP + i * PP, YP + j * PP
         top.insert(db.DCellInstArray(ly.cell(PNP).cell_index(), db.DTrans(db.DPoint(x, y))))
-        for bx0, by0 in ((0.4, 3.0), (5.5, 3.0), (3.0, 0.4), (3.0, 5.5)):
+        for bx0, by0 in ((0.4, 3.0), (5.5, 3.0), (3.0, 0.4), (3.0, 5.5)):  # base to collector
             box('li', x + bx0, y + by0, x + bx0 + 0.8, y + by0 + 0.7)
-        net = 'A' if (i, j) == (2, 2) else 'E2' if max(abs(i - 2), abs(j - 2)) == 1 else 'VSSA'
+        net = Q1 if (i, j) == (2, 2) else Q2 if max(abs(i - 2), abs(j - 2)) == 1 else 'VSSA'
         emitter[i, j] = (x + 3.35, y + 3.35)
-        if net == 'VSSA':
+        if net == 'VSSA':  # dummy emitter to its collector
             box('m1', x + 0.2, y + 3.0, x + 1.9, y + 3.7)
             cuts('mcon', x + 0.2, y + 3.0, x + 0.6, y + 3.7, 0.06)
-        elif net == 'E2':
+        elif net == Q2:
             cuts('via1', x + 1.825, y + 1.825, x + 4.875, y + 4.875, 0.3)
-e0, e1 = XP + PP + 1.825, XP + 3 * PP + 4.875
-for x0, y0, x1, y1 in ((e0, e0, e1, e0 + 3.05), (e0, e1 - 3.05, e1, e1), (e0, e0, e0 + 3.05, e1), (e1 - 3.05, e0, e1, e1)):
-    box('m2', x0, y0 - XP + YP, x1, y1 - XP + YP)
+(x0, y0), (x1, y1) = emitter[1, 1], emitter[3, 3]
+ring('m2', x0 + 1.525, y0 + 1.525, x1 - 1.525, y1 - 1.525, 3.05)  # Q2 emitters
 stack(*emitter[2, 2], 1, 4)
 stack(*emitter[0, 0], 1, 3)
-stack(*emitter[1, 1], 2, 3)
+stack(*emitter[1, 1], 2, 3)  # risers' ends
 
 # INPUT PAIR
 mpa, mpd = DEV['xmpa'][2], DEV['xmpd1'][2]
@@ -255,14 +255,14 @@ for d in range(NG + 1):
     box('m1', x0 - 0.015, YM, x0 + 0.305, YM + WF)
     cuts('mcon', x0 - 0.015, YM, x0 + 0.305, YM + WF, 0.06)
     cuts('via1', x0 - 0.015, BUS[strip(d)] - HB, x0 + 0.305, BUS[strip(d)] + HB, 0.085)
-for x0, x1 in ((XM + 0.06, XM + ND * PM), (XM + (NG - ND) * PM + SD, XM + DW - 0.06)):
+for x0, x1 in ((XM + 0.06, XM + ND * PM), (XM + (NG - ND) * PM + SD, XM + DW - 0.06)):  # dummy gates to S
     box('li', x0, YM + WF + 0.235, x1, YM + WF + 0.405)
 box('npc', XM + SD + 0.135, YM + WF + 0.135, XM + DW - SD - 0.135, YM + WF + 0.505)
 box('npc', XM + SD + 0.135, YM - 0.505, XM + DW - SD - 0.135, YM - 0.135)
 GA = XM + SD + ND * PM, XM + (NG - ND) * PM
 GB = GA[0] + 2 * PM, GA[1] - 2 * PM
-box('m1', GA[0], YM + WF + 0.205, GA[1], YM + WF + 0.6)
-box('m1', GB[0], YM - 0.6, GB[1], YM - 0.205)
+box('m1', GA[0], YM + WF + 0.205, GA[1], YM + WF + 0.6)  # TA gates
+box('m1', GB[0], YM - 0.6, GB[1], YM - 0.205)  # TB gates
 for n, y in BUS.items():
     box('m2', XM - 0.8, y - HB, XM + DW + (0.8 if n == 'S' else 2.5), y + HB)
     label('m2', n, XM + DW + 0.5, y)
@@ -274,7 +274,7 @@ box('nwell', RX0 - 0.35, RY0 - 0.35, RX1 + 0.35, RY1 + 0.35)
 for x0, y0, x1, y1 in ((RX0 + 0.3, RY0 - 0.17, RX1 - 0.3, RY0), (RX0 + 0.3, RY1, RX1 - 0.3, RY1 + 0.17),
                        (RX0 - 0.17, RY0 + 0.3, RX0, RY1 - 0.3), (RX1, RY0 + 0.3, RX1 + 0.17, RY1 - 0.3)):
     cuts('licon', x0, y0, x1, y1, 0.0)
-for x in (RX0 - 0.085, RX1 + 0.085):
+for x in (RX0 - 0.085, RX1 + 0.085):  # well tie to S
     box('m1', x - 0.175, RY0 + 0.3, x + 0.175, RY1 - 0.3)
     cuts('mcon', x - 0.085, RY0 + 0.3, x + 0.085, RY1 - 0.3, 0.0)
     cuts('via1', x - 0.175, BUS['S'] - HB, x + 0.175, BUS['S'] + HB, 0.085)
@@ -291,7 +291,7 @@ for xc in (XCA, XCB):
     cuts('via3', xc + 0.3, YC + 0.3, xc + cw - 0.3, YC + cl - 0.3, 0.0)
 
 # RISERS FROM THE BUSES
-target = {'VSSA': emitter[0, 0], 'E2': emitter[1, 1], 'A': emitter[2, 2],
+target = {'VSSA': emitter[0, 0], Q2: emitter[1, 1], Q1: emitter[2, 2],
           'TA': (XCA + 3, YC + 0.5), 'TB': (XCB + 3, YC + 0.5), 'B': (XCB + cw + 2.5, YC + cl / 2)}
 for n, (x, y) in target.items():
     ys = [bus_y[n, e] for e in ('top', 'bot') if (n, e) in bus_y]
@@ -304,15 +304,16 @@ stack(target['TA'][0], YM + WF + 0.6, 1, 3)
 stack(target['TB'][0], YM - 0.6, 1, 3)
 stack(*target['B'], 3, 4)
 box('m4', XCB + cw - 1, YC + cl / 2 - 0.4, target['B'][0] + 0.35, YC + cl / 2 + 0.4)
-xa, ya = emitter[2, 2]
+xa, ya = emitter[2, 2]  # A to its top plate
 box('m4', xa - 0.35, ya, xa + 0.35, YC + cl / 2 + 0.4)
 box('m4', xa - 0.35, YC + cl / 2 - 0.4, XCA + 1, YC + cl / 2 + 0.4)
+labelled = set(BUS)
 for (n, e), xs in sorted(bus_x.items(), key=lambda k: k[0][1] != 'top'):
     y0, y1 = bus_y[n, e]
     box('m2', min(xs) - 0.3, y0, max(xs) + 0.3, y1)
-    if n in PORTS:
+    if n in PORTS and n not in labelled:
         label('m2', n, min(xs), (y0 + y1) / 2)
-        PORTS.remove(n)
+        labelled.add(n)
 
 os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
 ly.write(sys.argv[1])
