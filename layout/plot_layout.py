@@ -8,8 +8,11 @@ view = lay.LayoutView()
 view.load_layout(sys.argv[1], True)
 view.load_layer_props(os.path.join(os.environ['PDK_ROOT'], 'sky130A/libs.tech/klayout/tech/sky130A.lyp'))
 view.max_hier()
+for layer in view.each_layer():
+    if layer.source_layer == 67 and layer.source_datatype == 5:  # the kit pnp's own labels
+        layer.visible = False
 view.set_config('background-color', '#ffffff')
 view.set_config('grid-visible', 'false')
 view.set_config('text-visible', 'true')
 view.zoom_fit()
-view.save_image(sys.argv[2], 1000, 620)
+view.save_image(sys.argv[2], 1200, 640)
