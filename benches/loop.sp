@@ -16,15 +16,11 @@ xcurv 0 cs tc vrt vref vref_curv
 xstart vdda 0 enl x da a vref_startup
 cwa a 0 40f
 cwb b 0 40f
-cwta ta 0 15f
-cwtb tb 0 15f
-cwtc tc 0 10f
 cwvg vg 0 80f
 cwx x 0 30f
 cwda da 0 30f
 cws s 0 30f
 cwcs cs 0 10f
-cwvrt vrt 0 10f
 cwvref vref 0 60f
 
 * INJECTION

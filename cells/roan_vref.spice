@@ -10,14 +10,10 @@ xstart VDDA VSSA ENL X DA A vref_startup
 * ESTIMATED WIRE LOADS
 cwa A VSSA 40f
 cwb B VSSA 40f
-cwta TA VSSA 15f
-cwtb TB VSSA 15f
-cwtc TC VSSA 10f
 cwvg VG VSSA 80f
 cwx X VSSA 30f
 cwda DA VSSA 30f
 cws S VSSA 30f
 cwcs CS VSSA 10f
-cwvrt VRT VSSA 10f
 cwvref VREF VSSA 60f
 .ends roan_vref
