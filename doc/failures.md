@@ -62,3 +62,13 @@ Two more trials were not kept: the pull-up into DA instead of X made the start-u
 - Failed: sigma/mean of VREF is 2.33 % against the 2 % row. An earlier version read 1.91 % before the curvature network changed; since every new device shifts the seeded draws, most of that gap is the scatter of a 30-sample estimate.
 - Cause: shifting one device's threshold by 1 mV in an operating-point run moves VREF by 15.3 mV for the input pair, 11.7 mV for the NMOS load, 5.0 and 1.8 mV for P2 and P1, and 1.1 mV for each P3 unit. With the single-device spreads from 30-seed runs (0.35 mV for the W 200 / L 2 pfet, 0.55 mV for the W 2 / L 20 nfet, 0.94 mV for the bank unit), the pair gives about 1.3 %, the load 1.5 %, P1 and P2 0.8 % and P3 0.3 %, 2.2 % in all.
 - Tried: a pair of 600 um2 each dropped the fast-mode phase margin at ff_hot to 46 degrees, and a load of two W 2 / L 20 devices in series (80 um2) dropped it to 32 degrees, through the taps' and DA's larger capacitance. Both were reverted. The row stays open.
+
+## Head resistance of the resistor strips (core, tt, ngspice block run)
+- Failed: drawn as strips of the schematic's length over N (R2A top as 26 strips of 36.54 um), a resistor came out 2.9 % higher than the one schematic device: 461.1 kOhm against 448.0 kOhm at tt. The extracted core's I0 would then sit about 3 % under the schematic's, as far as one missing Q2 unit moves it.
+- Cause: the kit's res_high_po model gives every instance one head (about 526 Ohm, with leff = l + 0.247 um), so N strips in series carry N heads where the schematic had one.
+- Fix: the schematic lists each resistor's strips in series as drawn, with l = (L + 1.116)/N - 1.116, where 1.116 um is the head's length of body. Each value holds within 0.01 % at tt, and the core alone gives I0 = 1.0628 uA in both forms (core bench, tt, schematic).
+
+## First DRC of the drawn core (core layout)
+- Failed: the KLayout deck found capm.2b_a (1.2 um from a MIM's bottom plate to other met3) and off-grid vertices; Magic found capm.11 (1.34 um from capm to unrelated met3).
+- Cause: the riser of B passed 1.15 um from C2B's plate, and the pair's met2 buses were centred at sixths of the finger width.
+- Fix: the riser runs 2.15 um from the capm, and the bus centres are rounded to the 5 nm grid.
