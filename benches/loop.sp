@@ -37,11 +37,15 @@ cload vref 0 1p
 .nodeset v(vg)={vg_set} v(x)={x_set} v(a)={a_set} v(b)={b_set}
 
 .control
-save v(vref) v(vg) v(x) v(a) v(b) v(vgx) vinj#branch v(s) v(xbias.st) v(xbias.stf) v(xbias.tf) v(mode) v(vdda)
+save v(vref) v(vg) v(x) v(da) v(a) v(b) v(vgx) vinj#branch v(s) v(xbias.st) v(xbias.stf) v(xbias.tf) v(mode) v(vdda)
 
 * SETTLED STATE
 tran 10n 100u
 meas tran vref_v avg v(vref) from=95u to=100u
+
+* SYSTEMATIC OFFSET: X AGAINST DA, SETTLED
+let x_minus_da_mv = (v(x) - v(da))*1000
+meas tran x_da_mv avg x_minus_da_mv from=95u to=100u
 
 * TAIL HEADROOM
 let tail_lp = v(xbias.st) - v(s)

@@ -40,5 +40,14 @@ ac dec 20 10 10meg
 meas ac vref_10k_db find vdb(vref) at=10k
 let psrr_10k_db = -vref_10k_db
 print psrr_10k_db
+
+* SMALLEST REJECTION, 10 HZ TO 10 MHZ
+let rejection_db = -vdb(vref)
+meas ac psrr_min_db min rejection_db from=10 to=10meg
+
+* CURVE FOR THE DATASHEET, ONE FILE A RUN (ONE MODE A RUN)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.dat rejection_db
 .endc
 .end

@@ -14,37 +14,45 @@ xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps
 
 * DIODE MPD, SUNK BY THE SECOND STAGE
 xrd VDDA SD VSSA sky130_fd_pr__res_high_po w=0.69 l=211                      $ 100k, 0.1 V at 1 uA
-xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6   $ bank unit, 1 uA
+xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58   $ bank unit, 1 uA; 128 um2 for P1 P2 offset
 
 * MPD FAST LEG, DRAIN SWITCHED
 * The fast legs on VG keep their gates on VG and switch their drains, so no gate
 * charge is shared with VG at a MODE edge.
-xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=70                      $ 33k, three units
-xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=48 l=2 as=13.9 ad=13.9 ps=96.6 pd=96.6   $ three units, 3 uA fast
+xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=82.6                    $ 39k, 2.5 units
+xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=81.3 l=4 as=23.58 ad=23.58 ps=163.2 pd=163.2   $ 2.7 uA fast: X at DA with three fast second-stage legs
 xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ NMOS only, VG stays under 1.1 V
 
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211                                         $ 100k, as MPD
-xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6     $ P1, I0 into A
+xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P1, I0 into A
 xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6     $ P2, I0 into B
+xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P2, I0 into B
 xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp3a VREF VG S3A VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6  $ P3, three units, 3 I0 into R4
+xp3a VREF G3 S3A VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ P3, three units, 3 I0 into R4
 xr3b VDDA S3B VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp3b VREF VG S3B VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6
+xp3b VREF G3 S3B VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xr3c VDDA S3C VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp3c VREF VG S3C VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.6 pd=32.6
+xp3c VREF G3 S3C VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
+
+* P3 GATE FILTER, LOW POWER
+* Above the low-power crossover VG stops following VDDA; P3's gates then follow
+* VDDA through xcf instead. Outside the loop, so it costs no phase margin.
+xrf VG G3 VSSA sky130_fd_pr__res_high_po w=0.69 l=1055                       $ 500k, corner near 60 kHz with P3's gates
+xcf CF G3 sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on CF
+xscf CF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode: CF floats near VDDA, VG unloaded
+xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ shorts xrf in fast mode, no DC across
 
 * FIRST-STAGE TAIL
-xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=1060                     $ 500k, one fifth of a unit
-xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=2 as=0.93 ad=0.93 ps=6.98 pd=6.98    $ 0.2 uA low power
-xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=117                    $ 56k, nine fifths
-xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.35 ad=8.35 ps=58.2 pd=58.2  $ +1.8 uA fast
+xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=1120                     $ 531k: exactly a fifth of MPD, X at DA
+xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=4 as=1.856 ad=1.856 ps=13.38 pd=13.38    $ 0.2 uA low power
+xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=124.4                  $ 59k, nine times xrt
+xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=57.6 l=4 as=16.704 ad=16.704 ps=115.78 pd=115.78  $ +1.8 uA fast
 xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, 18 mV, L 0.5 for leakage
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
-xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA; 0.10 V across it at ss_cold, 28 mV over saturation
+xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 125 nA; 0.10 V across it at ss_cold, 28 mV over saturation
 
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage

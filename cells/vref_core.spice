@@ -41,16 +41,16 @@ xr2ab TA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1      $ R2A bottom 44
 xr2bt B TCB VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1        $ R2B, same segments as R2A
 xr2bm TCB TB VSSA sky130_fd_pr__res_high_po w=0.69 l=474.5
 xr2bb TB VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=950.1
-xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ divider compensation, pair gate cap
-xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=28 l=28                     $ divider compensation, 1.6 pF for the pair's 1.8 to 2.5 pF
+xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * OUTPUT RESISTOR, TAPPED AT BETA
 xr4t VREF VRT VSSA sky130_fd_pr__res_high_po w=0.69 l=213.9      $ R4 upper, 187.5k sets 0.6 V with 3 I0
 xr4b VRT VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=182.0      $ R4 lower, beta 0.46 sets curvature onset
 
 * INPUT PAIR, WELL ON SOURCE
-xmpa DA TA S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6   $ 400 um2 for offset, weak inversion for headroom
-xmpb X TB S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6
+xmpa DA TA S S sky130_fd_pr__pfet_01v8 w=240 l=3.33 as=69.60 ad=69.60 ps=480.58 pd=480.58   $ 800 um2 for offset; L 3.33 balances tail and pair headroom
+xmpb X TB S S sky130_fd_pr__pfet_01v8 w=240 l=3.33 as=69.60 ad=69.60 ps=480.58 pd=480.58
 xmpd1 S S S S sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6    $ end dummies
 xmpd2 S S S S sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
 
