@@ -62,3 +62,35 @@ Two more trials were not kept: the pull-up into DA instead of X made the start-u
 - Failed: sigma/mean of VREF is 2.33 % against the 2 % row. An earlier version read 1.91 % before the curvature network changed; since every new device shifts the seeded draws, most of that gap is the scatter of a 30-sample estimate.
 - Cause: shifting one device's threshold by 1 mV in an operating-point run moves VREF by 15.3 mV for the input pair, 11.7 mV for the NMOS load, 5.0 and 1.8 mV for P2 and P1, and 1.1 mV for each P3 unit. With the single-device spreads from 30-seed runs (0.35 mV for the W 200 / L 2 pfet, 0.55 mV for the W 2 / L 20 nfet, 0.94 mV for the bank unit), the pair gives about 1.3 %, the load 1.5 %, P1 and P2 0.8 % and P3 0.3 %, 2.2 % in all.
 - Tried: a pair of 600 um2 each dropped the fast-mode phase margin at ff_hot to 46 degrees, and a load of two W 2 / L 20 devices in series (80 um2) dropped it to 32 degrees, through the taps' and DA's larger capacitance. Both were reverted. The row stays open.
+
+## Systematic offset of the second stage (op-amp, tt and fs at 125 C, both modes)
+- Failed: in low-power mode X sat 17 mV above DA at tt (24 mV at ss_cold, 11 mV at fs and 125 C), and 5 to 9 mV below it in fast mode. With 0.13 V across the pair at fs, 125 C, VREF fell 2 mV from 80 to 125 C, and moved 1.4 mV (tt) to 4.7 mV (fs, 125 C) with MODE. Short block runs of the cells, settled transients from enable.
+- Cause: the second stage (W 2 / L 2 at 1 uA) did not run at the load's length, so its VGS differed from the load's (W 2 / L 20 at 0.1 uA) at the same current density.
+- Tried: one W 20 / L 20 device for ten load units left X 16 to 20 mV below DA, through the kit's width dependence. The tail leg (W 3.2, one fifth of a bank unit) carried 4.44 times less than MPD, not 5, at every corner.
+- Fix: the low-power second stage is ten instances of the load device with a tenth of its degeneration; the tail resistor is set so that MPD carries exactly five times the tail (xrt 531 kOhm, xrtf nine times less); the fast second stage is three instances of the fast load leg, and the fast MPD leg is set to 2.7 uA so that X equals DA with them. X - DA is now -1.0 to +2.8 mV at tt, ss_cold and ff_hot in both modes (loop bench) and -0.6 mV at fs, 125 C. The pair is W 240 / L 3.33, whose larger VSG gives it 0.12 V at fs, 125 C in low-power mode while the tail keeps 0.12 V at ss_cold in fast mode (W 400 / L 2 gave 0.07 and 0.17 V, W 200 / L 4 gave 0.14 and 0.10 V). VREF moves with MODE by 0.05 mV at tt and 0.2 mV at fs, 125 C. The row opamp_offset (loop.x_da_mv within 4 mV, both modes) holds it.
+
+## Load degeneration without the low-power nulling resistor (op-amp, tt, low-power mode)
+- Failed: with 250 kOhm under the load and the second stage at L 20, VREF cycled between 0.4 and 1.5 V with a period of about 150 us after enable.
+- Cause: the load's degeneration and the second stage's gate area lower the DA and X poles; the loop then recovers from the start-up overshoot in a slow relaxation.
+- Fix: 800 kOhm more in series with the nulling resistor in low-power mode (880 kOhm), shorted by an NMOS in fast mode. The low-power margin is 57.7 to 60.8 degrees at the three corners.
+
+## Divider compensation after the pair grew (core, every corner, fast mode)
+- Failed: with the pair at 800 um2 and the MIMs left at W 22, the fast-mode phase margin fell to 41.8 degrees at ff_hot.
+- Cause: the pair's gate capacitance (the bottom of each tap divider) went from 0.9 to 1.8 pF in low-power mode and from 1.2 to 2.5 pF in fast mode, so the divider was no longer compensated.
+- Fix: W 28 MIMs (about 1.6 pF). W 30 and W 32 gave more small-signal margin, but the fast start from enable then rang around 1.17 V.
+
+## Supply ripple above the low-power crossover (op-amp and bias, every corner, low-power mode)
+- Failed: rejection fell to -4.6 dB at 100 kHz and -6.2 dB at 158 kHz at tt; with the 880 kOhm nulling resistor alone, 4.5 dB at tt.
+- Cause: above the crossover VG stops following VDDA, and P3's source-gate voltage carries the ripple to VREF with a gain of about 3.
+- Tried: a filter on the P3 gates with its corner below the crossover (1 to 4 MOhm) cut the 10 kHz rejection to 13 to 29 dB, because inside the loop's band P3 must copy P1 through VG, not VDDA.
+- Fix: 500 kOhm from VG to the P3 gates and 4 pF from them to VDDA in low-power mode (corner near the crossover); in fast mode an NMOS shorts the resistor and a PMOS lets the capacitor's other plate float near VDDA, so VG is not loaded. The companion capacitor was retuned to W 22.5, because the 10 kHz rejection is a sharp cancellation (W 21 gave 23 dB, W 23 gave 29 dB at tt). The psrr bench now also runs fast mode, prints psrr_min_db (10 Hz to 10 MHz) and writes psrr_curve.dat. psrr_min_db is 7.7 to 10.1 dB in low-power and 6.2 to 7.0 dB in fast mode over the three corners; psrr_10k is 32.0 to 32.8 dB.
+
+## Fast-mode ringing at cold (every change above, tt from -40 to 20 C, fast mode)
+- Failed: the tempco bench at tt gives 4391 ppm/C in fast mode: from -40 to 20 C VREF rings at 1.2 MHz between 0.7 and 1.5 V after enable and never settles. A MODE step from a settled low-power state at -40 C starts the same ringing.
+- Cause: not found yet. The small-signal margin there is 54 degrees at the settled point (63 degrees before). Landing the new core alone on the previous cells, or the new bias alone, is enough to start it; reverting the bank, the second stage, the pair, the P3 filter, the load degeneration or the fast MPD leg one at a time does not stop it, and neither do a 60 kOhm nulling resistor or a wider fast bypass switch. The previous cells settle there.
+- Open.
+
+## Settling and drift after the offset, mismatch and ripple changes (every corner, enable and tempco)
+- Failed: low-power settling from enable is 46.9 us at ss_cold (24.1 us at ff_hot, 29.2 us at tt) against the 40 us row; fast-mode settling is 7.7 us at tt, 10.3 us at ss_cold and 7.9 us at ff_hot, slower than the previous 6.8 to 7.5 us. The low-power TC is 11.4 ppm/C at tt, 12.0 at ss_cold and 10.5 at ff_hot (previously 4.8 to 7.3); fast mode rings at cold, see above.
+- Cause: the low-power crossover fell from 58 to 28 kHz and the fast one from 330 to 220 kHz with the larger gate capacitance on X and VG, and the P3 gate filter adds its 3 us time constant to the low-power settling. With X at DA, the offset drift that used to flatten the first-order bow is gone, and VREF now falls 1.1 mV from -40 to 80 C: the R2 slope needs retuning in the core.
+- Open.
