@@ -172,8 +172,8 @@ xr2bb_23 R2BB_22 R2BB_23 VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
 xr2bb_24 R2BB_23 R2BB_24 VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
 xr2bb_25 R2BB_24 R2BB_25 VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
 xr2bb_26 R2BB_25 VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
-xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ divider compensation, pair gate cap
-xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=28 l=28                     $ divider compensation, 1.6 pF for the pair's 1.8 to 2.5 pF
+xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * OUTPUT RESISTOR, TAPPED AT BETA
 xr4t_1 VREF R4T_1 VSSA sky130_fd_pr__res_high_po_0p69 l=34.72   $ R4 upper, 187.5k sets 0.6 V with 3 I0
@@ -189,8 +189,8 @@ xr4b_4 R4B_3 R4B_4 VSSA sky130_fd_pr__res_high_po_0p69 l=35.51
 xr4b_5 R4B_4 VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=35.51
 
 * INPUT PAIR, WELL ON SOURCE
-xmpa DA TA S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6   $ 400 um2 for offset, weak inversion for headroom
-xmpb X TB S S sky130_fd_pr__pfet_01v8 w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6
+xmpa DA TA S S sky130_fd_pr__pfet_01v8 w=240 l=3.33 as=69.60 ad=69.60 ps=480.58 pd=480.58   $ 800 um2 for offset; L 3.33 balances tail and pair headroom
+xmpb X TB S S sky130_fd_pr__pfet_01v8 w=240 l=3.33 as=69.60 ad=69.60 ps=480.58 pd=480.58
 xmpd1 S S S S sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6    $ end dummies
 xmpd2 S S S S sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
 
