@@ -32,7 +32,7 @@ xqd15 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd16 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT RESISTOR
-* Strips in series as drawn. Each strip has its own head resistance, so l holds the value, not the length sum.
+* Strips in series as drawn, written by cells/core_strips.py. Each strip has its own head resistance, so l holds the value, not the length sum.
 xr1_1 B R1_1 VSSA sky130_fd_pr__res_high_po_0p69 l=33.76   $ R1 115k, PTAT part of I0
 xr1_2 R1_1 R1_2 VSSA sky130_fd_pr__res_high_po_0p69 l=33.76
 xr1_3 R1_2 R1_3 VSSA sky130_fd_pr__res_high_po_0p69 l=33.76
