@@ -13,10 +13,14 @@ xpl2 L2 ENL L1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 
 xpl3 L3 ENL L2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpl4 L4 ENL L3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpl5 R ENL L4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xqra VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40                   $ replica, four units, sets near 0.5 I0
+xqra VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40                   $ replica, eight units, sets at about 30 nA in Q1
 xqrb VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqrc VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqrd VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqre VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrf VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrg VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrh VSSA VSSA R sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * COMPARATOR TAIL
 * An NMOS pair keeps working with A near 0.85 V at -40 C, where a PMOS pair would
@@ -48,11 +52,11 @@ xpdd DD VG SDD VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4
 xndd DD NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=7 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ a quarter of the stack
 xndc DD ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ dead in power-down
 xpdi DEAD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ inverter, minimum current
-xndi DEAD DD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xndi DEAD DD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ slow fall, a short dead pulse still flips the latch
 
 * LATCH
 * RUN high is the released state. EN low or a dead core pulls RUN low; the set is in
-* series with a switch that DEAD opens, so the reset always wins and never fights it.
+* series with a switch that DEAD opens, so the reset wins.
 xplr RUN STR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ weak cross-coupled pair
 xnlr RUN STR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpls STR RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -66,26 +70,31 @@ xpsm SUD SUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4
 xnsm SUD SUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpse SE SUD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ set, beats the weak pair
 xpsd RUN DEAD SE VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ no set while dead
+* STB drives the start switches at full swing, so a half-set latch cannot throttle
+* the start drive into a state that holds A at the comparator's threshold.
+xnsb STB RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum buffer
+xpsb STB RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * BOUNDED PULL-UP
 * While starting, X is tied to DA and a start diode sits beside the load, so the
 * second stage sinks I_pu times its own width over the start diode's: the bank then
 * settles near I0 in both modes instead of running away. At that point the start
-* diode carries I_pu, so STR removes both at once, and DA does not move.
+* diode carries I_pu, so STB removes both at once, and DA does not move.
 xppe PU1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ off in power-down
 xrpu PU1 PU2 VSSA sky130_fd_pr__res_high_po w=0.69 l=190                   $ 90k, about 12 uA into DA
-xnpr DA STR PU2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ stops with the start diode, on one node
-xnxd X STR DA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58         $ tie, X follows DA within a few mV
-xnsd SD DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.6 pd=20.6        $ start diode, four second-stage units
-xnss DA STR SD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ start diode switch
+xnpr DA STB PU2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ stops with the start diode; wide for 0.2 V of drive at ss_cold
+xnxd X STB DA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58         $ tie, X follows DA within a few mV
+xnsd SD DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.6 pd=14.6        $ start diode, seven second-stage units, short to keep DA light
+xnss DA STB SD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ start diode switch
 
 
 * VG KICK
-* A MIM held at ground in power-down shares its charge with VG at the EN edge, so
+* A MIM held at ground in power-down and while running shares its charge with VG at the EN edge, so
 * VG starts near the bank's onset instead of slewing down from VDDA.
 xck K VSSA sky130_fd_pr__cap_mim_m3_1 w=35 l=35                          $ 1.5 pF, VG falls about 0.6 V
 xnkc K ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ empty in power-down
+xnkr K RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ and while running, ready for a restart
 xnke KE ENS K VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58        $ joined after EN rises
-xnks VG STR KE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ and only while starting
+xnks VG STB KE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ and only while starting
 
 .ends vref_startup

@@ -58,6 +58,26 @@ The row is 4 us. The attempts, with the enable bench in fast mode:
 3. Five-device leakers (wake in 0.6 us), pull-up of X with X tied to DA while the start-up is on: 7.1 us at tt, and 6.8 to 7.5 us over the corners with the later changes. VG now falls in 0.6 us, but node A lags VG, so I0 still overshoots to about 2.5 times its value before the release.
 Two more trials were not kept: the pull-up into DA instead of X made the start-up and the loop oscillate (VREF 0.39 to 0.54 V), and a skewed inverter that stops the pull-up before the tie opens gave 5.3 us at tt but 9.7 us at ss_cold. A larger divider compensation capacitor (1.46 pF) gave 5.2 us at tt and 9.3 us at ss_cold, because the MIM and the pair's gate capacitance follow different corners. Pull-ups sized per mode so that the second stage sinks only its working current (0.1 uA in low-power mode, 1 uA more in fast mode) removed the overshoot but slowed the start: 8.8 us at tt in fast mode, 52 us in low-power mode, and no settling at all at ss_cold in low-power mode. The row stays open at 7.5 us.
 
+The latched start-up below (see "Latched start-up") was then tried, with the enable bench in fast mode:
+4. Latch preset by EN, pull-up of 4.8 uA (240 kOhm) into X with X tied to DA and a start diode W 8 / L 2 beside the load: 7.4 us at tt. The PMOS switches sat under the resistor with 0.6 V of gate drive, so the pull-up gave 2.2 uA, and VG took 2 us to fall from VDDA.
+5. A 1.5 pF MIM, empty in power-down, shared with VG at the EN edge (VG starts 0.9 V lower) and the switches moved above the resistor: 5.8 us at tt, with VREF at 1.3 times its final value after the release.
+6. Pull-up into DA with a W 2 tie, a replica of eight units, pull-up 12 uA (90 kOhm) and a start diode W 7 / L 1, so that every corner releases (next entries): 5.9 us at tt, 5.8 us at ss_cold and 6.6 us at ff_hot. The start state holds VREF at 1.1 to 2.4 times its final value over the corners and modes, because the pull-up follows VDDA and the second stage runs at a different density from the start diode; after the release the fast loop (crossover 330 kHz) takes 2 to 3 us to remove the error.
+The row stays open at 6.6 us. A faster fast-mode loop (more fast tail and second-stage current) has not been tried.
+
+## Latched start-up (start-up, every corner, enable, supplydip, loop and psrr)
+The start-up now holds its released state in a latch of two weak cross-coupled inverters: EN low presets it (start), the comparator sets it once node A is above the replica, and a dead core resets it. The failures met on the way:
+- Runaway with X tied to DA (tt, fast mode): with X tied to DA the tail's current comes back through the load into the second stage at the working density, so the tied op-amp is a current loop of gain one and any pull-up makes VG fall without bound. The landed overshoot to about 2.5 I0 came from this as much as from the release order. Fix: a start diode beside the load while starting, which makes the loop gain less than one; the bank then settles at I_pu times the second stage's width over the start diode's, in both modes, since the fast second-stage leg and the fast MPD leg scale together.
+- Tie resistance (tt, fast mode): a W 0.42 tie carried the pull-up's current, X sat 60 mV above DA, the second stage ran at five times the start diode's density and VREF reached 1.5 V. Fix: the pull-up feeds DA, the tie is W 2 and carries only the imbalance of the two load sides.
+- Release out of order (tt, fast mode): with the pull-up stopped by RUN and the start diode dropped by STR one inverter later, DA fell 30 mV at the release. Fix: both on one switch signal; at the start state the start diode carries the pull-up's current, so removing both together leaves DA in place.
+- Start state in the dead zone (ss_cold, low-power mode): VREF settled at 0.334 V, which the enable bench's window caught. The start state held I0 at 0.56 of its value, under the share VBE1/R2 (0.69 of I0 at -40 C), so Q1 never conducted and the latch was never set. Fix: a replica of eight units (the set comes at about 30 nA in Q1), a 12 uA pull-up and a W 4 pull-up switch, which at ss_cold has only 0.2 V of gate drive.
+- Half-set latch at the operating point (loop and psrr, tt, ss_cold, ff_hot): vref_op_v was 0.24 to 0.40 V and psrr_10k 16 to 21 dB, since the DC solution found the latch half set, the start drive throttled and A at the comparator's threshold. Fix: the start switches are driven at full swing by a buffer of RUN (STB), the kick capacitor is held at ground while running instead of floating, and the two benches start every start-up node and the op-amp's inner nodes from the settled transient, as they already did for VG, X, A and B. With only the latch's nodes set, Newton failed at tt or ss_cold and source stepping landed in the zero-current state (vref_op_v near 3 uV).
+- Core left in the dead zone after a supply dip (tt, fast mode, supplydip): a reset pulse from the bank-copy detector was shorter than the weak latch's flip, the latch fell back to RUN, and the core stayed with A = B = 0.23 V and VREF near 0.15 V, above the detector's trip. Fix: the DEAD inverter falls slowly (NMOS L 10), so the reset outlasts the flip. Two other fixes were tried and dropped because the AC benches' operating point then failed at tt and ss_cold: a PMOS pulling the latch's other node while DD is low, and a timer resetting the latch when A stays under the replica for about 3 us. A core held in the dead zone with more bank current than the detector's trip (0.11 to 0.35 I0) is therefore still not restarted while EN stays high.
+
+## Ideal gate ramps for the mode legs (bias and op-amp, tt, scratch deck)
+- Tried: to find the order before drawing the ramp, a scratch copy of the cells took its mode-switch gates from ramped sources: the fast second-stage leg as one branch with the fast MPD leg as a diode on DF (enabled by a source switch over 0.5 us), DF joined to VG 1 us later, then the tail and load drain switches over 1 us; the reverse order on the way back.
+- Failed: 131 mV at MODE rising and 55 mV at MODE falling, against 6 mV. Enabling the DF branch kicked X by 20 mV through xn2f's gate charge and moved VREF 30 mV; the tail and load switches, ramped on the same edge, turn on at different points of it (the NMOS load switches near 0.5 V of the ramp, the PMOS tail switch near 1.4 V), so the load drew its fast current while the tail had none and DA fell 50 mV.
+- Cause: the order of the review's revision holds, but the tail and load need current limiters driven from one ramped reference, as the plan says, not switches on one ramped gate. Not built yet.
+
 ## Mismatch (core and op-amp, tt, 30 fixed seeds)
 - Failed: sigma/mean of VREF is 2.33 % against the 2 % row. An earlier version read 1.91 % before the curvature network changed; since every new device shifts the seeded draws, most of that gap is the scatter of a 30-sample estimate.
 - Cause: shifting one device's threshold by 1 mV in an operating-point run moves VREF by 15.3 mV for the input pair, 11.7 mV for the NMOS load, 5.0 and 1.8 mV for P2 and P1, and 1.1 mV for each P3 unit. With the single-device spreads from 30-seed runs (0.35 mV for the W 200 / L 2 pfet, 0.55 mV for the W 2 / L 20 nfet, 0.94 mV for the bank unit), the pair gives about 1.3 %, the load 1.5 %, P1 and P2 0.8 % and P3 0.3 %, 2.2 % in all.
