@@ -15,10 +15,10 @@ ROAN-VREF is a 0.6 V curvature-compensated bandgap reference hard macro on SKY13
 ```
  VDDA ─┬──────────────┬────────────────┬──────────────────┬───────────────┐
    vref_bias       vref_startup      vref_opamp          vref_curv        │
-   MPD on VG,      lifts X and ties  NMOS load, MN2      PMOS pair in     │
-   P1 P2 P3 bank,  it to DA until    sinks MPD, Cc with  weak inversion,  │
-   tails, clamps,  node A is above   its supply          tail from VG     │
-   EN/MODE decode  a replica VBE     companion on DA          │ I_NL     │
+   MPD on VG,      latched: lifts DA NMOS load, MN2      PMOS pair in     │
+   P1 P2 P3 bank,  with X tied to it sinks MPD, Cc with  weak inversion,  │
+   tails, clamps,  until node A is   its supply          tail from VG     │
+   EN/MODE decode  above a replica   companion on DA          │ I_NL     │
       │ I0   I0   3 I0     X ▲           ▲ X DA  │ VG           ▼          │
       A    B      └────────┼───── VREF ──┼───────┼──────────────┴── 1 pF ─┘
    vref_core: Q1, 8 x Q2, 16 dummies, R1, R2A/R2B tapped at 0.4 (pair) and 0.6
