@@ -46,7 +46,7 @@ xpsc SU ENS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42
 * DEAD-CORE DETECTOR
 * A copy of the bank at an eighth of I0 against a sink of a quarter of the stack:
 * DD falls only when the bank carries under about a fifth of I0 (0.11 to 0.35 of I0
-* over the stack's spread), which the running reference never does.
+* over the stack's estimated spread), which the running reference never does.
 xrdd VDDA SDD VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                  $ 800k, one eighth of a unit
 xpdd DD VG SDD VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ I0/8 copy
 xndd DD NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=7 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ a quarter of the stack
@@ -78,7 +78,7 @@ xpsb STB RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=
 * BOUNDED PULL-UP
 * While starting, X is tied to DA and a start diode sits beside the load, so the
 * second stage sinks I_pu times its own width over the start diode's: the bank then
-* settles near I0 in both modes instead of running away. At that point the start
+* settles at 1.1 to 2.4 I0 over the corners, in both modes, instead of running away. At that point the start
 * diode carries I_pu, so STB removes both at once, and DA does not move.
 xppe PU1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ off in power-down
 xrpu PU1 PU2 VSSA sky130_fd_pr__res_high_po w=0.69 l=190                   $ 90k, about 12 uA into DA
@@ -89,9 +89,9 @@ xnss DA STB SD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 
 
 * VG KICK
-* A MIM held at ground in power-down and while running shares its charge with VG at the EN edge, so
-* VG starts near the bank's onset instead of slewing down from VDDA.
-xck K VSSA sky130_fd_pr__cap_mim_m3_1 w=35 l=35                          $ 1.5 pF, VG falls about 0.6 V
+* A MIM held at ground in power-down and while running shares its charge with VG
+* when the start-up begins, so VG starts near the bank's onset, not at VDDA.
+xck K VSSA sky130_fd_pr__cap_mim_m3_1 w=35 l=35                          $ 2.5 pF, VG falls about 1.1 V at tt
 xnkc K ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ empty in power-down
 xnkr K RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ and while running, ready for a restart
 xnke KE ENS K VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58        $ joined after EN rises
