@@ -38,7 +38,7 @@ def main():
     for mode, label in MODES.items():
         sweep = table(spec / f"tempco/tt_mode_{mode}_vdd_1.8/tempco.dat")
         axes.plot(sweep["temperature"], sweep["vref"] * 1e3, marker=".", label=label)
-    finish(figure, axes, "temperature (C)", "VREF (mV)", "tt, 1.8 V, settled VREF (schematic)",
+    finish(figure, axes, "temperature (C)", "VREF (mV)", "tt, 1.8 V, settled VREF (extracted core)",
            "vref_temperature.png")
 
     # ENABLE TRANSIENT
@@ -48,7 +48,7 @@ def main():
         axes.plot(run["time"] * 1e6, run["v(vref)"], label=label)
     axes.set_xlim(0, 40)
     axes.set_ylim(-0.05, 1.6)
-    finish(figure, axes, "time (us), EN rises at 2 us", "VREF (V)", "tt, 1.8 V, 1 pF load (schematic)",
+    finish(figure, axes, "time (us), EN rises at 2 us", "VREF (V)", "tt, 1.8 V, 1 pF load (extracted core)",
            "enable_tt.png")
 
 
