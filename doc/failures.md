@@ -124,3 +124,18 @@ The start-up now holds its released state in a latch of two weak cross-coupled i
 - Failed: low-power settling from enable is 46.9 us at ss_cold (24.1 us at ff_hot, 29.2 us at tt) against the 40 us row; fast-mode settling is 7.7 us at tt, 10.3 us at ss_cold and 7.9 us at ff_hot, slower than the previous 6.8 to 7.5 us. The low-power TC is 11.4 ppm/C at tt, 12.0 at ss_cold and 10.5 at ff_hot (previously 4.8 to 7.3); fast mode rings at cold, see above.
 - Cause: the low-power crossover fell from 58 to 28 kHz and the fast one from 330 to 220 kHz with the larger gate capacitance on X and VG, and the P3 gate filter adds its 3 us time constant to the low-power settling. With X at DA, the offset drift that used to flatten the first-order bow is gone, and VREF now falls 1.1 mV from -40 to 80 C: the R2 slope needs retuning in the core.
 - Open.
+
+## Ramped fast tail with copied load sinks (bias and op-amp, tt, ss_cold, ff_hot, modestep and loop)
+Tried: fewer switched legs. The fast tail keeps its drain switch (xpts), but its gate is a slow ramp RP (a starved inverter of L 19 devices into a 4 pF MIM, no static current) instead of MFL. A half-size copy of the fast tail leg (xptr, xrtr) with its own switch on RP feeds an NMOS diode NR, and two copies of that diode with 200 kOhm degeneration sink half the fast tail each from DA and from X. The mirror load then keeps its low-power current in both modes, so the second stage and MPD are not switched at all (no fast load legs, no fast second-stage legs, no fast MPD leg, no DF). Both switches start from VDDA at zero current, so they start at one point of the ramp. Scratch runs of the modestep deck, then `signoff sim ... modestep` and `loop`:
+
+| attempt | change | tt glitch, MODE rising / falling | other |
+|---|---|---|---|
+| 1 | fast tail +1.8 uA, switches W 10 and W 5 / L 0.5, one L 19 device each way, 1.8 pF, sinks W 4 / L 8 | 145 / 65 mV (low-power start) | fast phase margin 28.5 deg at tt (crossover 126 kHz); 45.2 deg with the 880 kOhm nulling resistor kept in fast mode |
+| 2 | fast tail +0.8 uA, switches W 2 and W 1 / L 1, two L 19 devices each way, 4 pF, CF kept at VDDA | 82 / 32 mV | fast margin 48.1 (tt), 53.1 (ss_cold), 45.2 deg (ff_hot) |
+| 3 | sink diode and sinks W 1 / L 4, 400 kOhm | 161 / 32 mV | |
+| 3b | sink diode and sinks W 2 / L 8, 400 kOhm | 123 / 32 mV | |
+
+Attempt 2 at the three corners (signoff sim modestep, low-power start / fast start): glitch 81.9 / 104.5 mV at tt, 115.7 / 118.9 mV at ss_cold, 66.7 / 80.1 mV at ff_hot; VREF 0.484 to 0.652 V through the switches; mode_rise_settle 16.6 to 20.5 us, mode_fall_settle 30.7 to 35.6 us, modestep_recover 16.5 to 34.5 us. The loop bench gave X - DA of 4.1 to 6.6 mV in fast mode (row 4 mV) and tail_vsd 0.139 V at ss_cold.
+- Cause: the load sinks and the tail do not arrive together at the pair's drains. The tail's current first charges S, which rises 0.1 V with several pF of the pair's gate capacitance on it, while the sinks wait for NR to charge; a large NR (attempt 2) makes the sinks lag and DA rises, a small one (attempt 3) makes them lead and DA falls 87 mV and X 60 mV. Either way the first stage leaves balance for about 1 us, faster than the low-power loop (28 kHz) can follow, and the fast loop, which now has the low-power second stage and VG pole, rings for 10 us at 45 to 53 degrees.
+- Found on the way, and a real fix: starting in fast mode, the P3 gate filter's capacitor CF floated at whatever it held, so the first switch to low-power mode joined it to VDDA and kicked P3's gates: VREF fell to 0 V and restarted (glitch 603 mV at tt and ss_cold, fast start, also in the landed structure). A weak always-on PMOS (W 0.42 / L 19, about 1 MOhm) now keeps CF at VDDA in fast mode; at the fast crossover it loads VG through 1 MOhm only.
+- Not kept: fast phase margin under 50 degrees at tt and ff_hot and the offset row missed. The glitch row stays open.
