@@ -16,6 +16,13 @@ xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps
 xrd VDDA SD VSSA sky130_fd_pr__res_high_po w=0.69 l=211                      $ 100k, 0.1 V at 1 uA
 xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58   $ bank unit, 1 uA; 128 um2 for P1 P2 offset
 
+* MPD FAST LEG, DRAIN SWITCHED
+* The fast legs on VG keep their gates on VG and switch their drains, so no gate
+* charge is shared with VG at a MODE edge.
+xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=82.6                    $ 39k, 2.5 units
+xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=81.3 l=4 as=23.58 ad=23.58 ps=163.2 pd=163.2   $ 2.7 uA fast: X at DA with three fast second-stage legs
+xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ NMOS only, VG stays under 1.1 V
+
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211                                         $ 100k, as MPD
 xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P1, I0 into A
@@ -40,31 +47,9 @@ xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=
 * FIRST-STAGE TAIL
 xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=1120                     $ 531k: exactly a fifth of MPD, X at DA
 xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=4 as=1.856 ad=1.856 ps=13.38 pd=13.38    $ 0.2 uA low power
-xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=280.2                  $ 133k, four times xrt
-xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=25.6 l=4 as=7.424 ad=7.424 ps=51.78 pd=51.78  $ +0.8 uA fast, five times the tail: margin with the low-power second stage
-xpts S RP TF VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ ramped drain switch, weak so it limits over more of the ramp
-
-* MODE RAMP
-* One slow edge on RP turns the fast tail and its replica on and off together; both
-* switches start from VDDA at zero current, so they start at one point of the ramp.
-xprp RP MFH RPU VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ starved inverter, no static current
-xprq RPU MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ two in series, slow fall back to low power
-xnrp RP MFH RPD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnrq RPD MFH VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcrp RP VSSA sky130_fd_pr__cap_mim_m3_1 w=45 l=45                             $ 4 pF ramp cap
-
-* FAST LOAD SINKS
-* Half of the fast tail is copied into an NMOS diode and sunk from DA and from X, so the
-* mirror load keeps its low-power current and X, DA and the second stage do not move.
-xrtr VDDA STR VSSA sky130_fd_pr__res_high_po w=0.69 l=560.7                  $ 266k, half of the fast tail leg
-xptr TR VG STR VDDA sky130_fd_pr__pfet_01v8 w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18   $ 0.4 uA, half of xptf
-xpsr NR RP TR VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ half of xpts, same ramp
-xnr NR NR SNR VSSA sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ sink diode; its gate area delays the sinks as S delays the tail
-xrnr SNR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=421.8                  $ 200k, 80 mV: resistors set the sinks' matching
-xnka DA NR SKA VSSA sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ sink on DA, copy of xnr
-xrka SKA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=421.8
-xnkb X NR SKB VSSA sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58           $ sink on X
-xrkb SKB VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=421.8
+xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=124.4                  $ 59k, nine times xrt
+xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=57.6 l=4 as=16.704 ad=16.704 ps=115.78 pd=115.78  $ +1.8 uA fast
+xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, 18 mV, L 0.5 for leakage
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit

@@ -138,4 +138,6 @@ Tried: fewer switched legs. The fast tail keeps its drain switch (xpts), but its
 Attempt 2 at the three corners (signoff sim modestep, low-power start / fast start): glitch 81.9 / 104.5 mV at tt, 115.7 / 118.9 mV at ss_cold, 66.7 / 80.1 mV at ff_hot; VREF 0.484 to 0.652 V through the switches; mode_rise_settle 16.6 to 20.5 us, mode_fall_settle 30.7 to 35.6 us, modestep_recover 16.5 to 34.5 us. The loop bench gave X - DA of 4.1 to 6.6 mV in fast mode (row 4 mV) and tail_vsd 0.139 V at ss_cold.
 - Cause: the load sinks and the tail do not arrive together at the pair's drains. The tail's current first charges S, which rises 0.1 V with several pF of the pair's gate capacitance on it, while the sinks wait for NR to charge; a large NR (attempt 2) makes the sinks lag and DA rises, a small one (attempt 3) makes them lead and DA falls 87 mV and X 60 mV. Either way the first stage leaves balance for about 1 us, faster than the low-power loop (28 kHz) can follow, and the fast loop, which now has the low-power second stage and VG pole, rings for 10 us at 45 to 53 degrees.
 - Found on the way, and a real fix: starting in fast mode, the P3 gate filter's capacitor CF floated at whatever it held, so the first switch to low-power mode joined it to VDDA and kicked P3's gates: VREF fell to 0 V and restarted (glitch 603 mV at tt and ss_cold, fast start, also in the landed structure). A weak always-on PMOS (W 0.42 / L 19, about 1 MOhm) now keeps CF at VDDA in fast mode; at the fast crossover it loads VG through 1 MOhm only.
-- Not kept: fast phase margin under 50 degrees at tt and ff_hot and the offset row missed. The glitch row stays open.
+- Not kept: fast phase margin under 50 degrees at tt and ff_hot and the offset row missed. The cells are back to the landed drain-switched legs, with the CF keeper added.
+- With the keeper, `signoff sim ... modestep` gives a glitch of 100.9 / 101.7 mV at tt (low-power / fast start; 106.0 / 602.9 mV before), 137.5 / 124.2 mV at ss_cold, 76.3 / 75.5 mV at ff_hot, 152.7 / 152.1 mV at fs and 145.4 / 147.6 mV at ff, -40 C, 1.98 V; VREF 0.450 to 0.671 V; mode_rise_settle 4.6 to 6.0 us, mode_fall_settle 28.3 to 32.7 us, modestep_recover 5.6 to 34.8 us. Loop: fast margin 52.9 deg at tt and 49.6 deg at ff_hot (49.1 without the keeper), low-power 56.6 and 55.8 deg. psrr at tt: psrr_10k 31.8 dB, psrr_min 8.2 (low power) and 6.7 dB (fast). powerdown at ff_hot: 9.4 nA.
+- Still to try: the sinks' arrival matched to the tail's by a replica of S's load (the pair's gate capacitance) on the replica's drain, or the plan's full structure with a separate second-stage branch; the glitch row stays open.
