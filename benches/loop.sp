@@ -40,12 +40,7 @@ cload vref 0 1p
 .nodeset v(xstart.pu2)={st_pu2} v(xstart.sd)={st_sd} v(xstart.k)={st_k} v(xstart.ke)={st_ke} v(s)={in_s} v(da)={in_da} v(cs)={in_cs} v(tc)={in_tc}
 .nodeset v(vrt)={in_vrt} v(ta)={in_ta} v(tb)={in_tb}
 
-* the mode ramp and the fast sinks also start from the settled transient
-.param bi_rp=0 bi_nr=0 bi_tr=0 bi_str=0 bi_tf=0 bi_stf=0
-.nodeset v(xbias.rp)={bi_rp} v(xbias.nr)={bi_nr} v(xbias.tr)={bi_tr} v(xbias.str)={bi_str} v(xbias.tf)={bi_tf} v(xbias.stf)={bi_stf}
-
 .control
-save v(xbias.rp) v(xbias.nr) v(xbias.tr) v(xbias.str) v(xbias.tf) v(xbias.stf)
 save v(vref) v(vg) v(x) v(da) v(a) v(b) v(vgx) vinj#branch v(s) v(xbias.st) v(xbias.stf) v(xbias.tf) v(mode) v(vdda)
 save v(xstart.ens) v(xstart.l1) v(xstart.l2) v(xstart.l3) v(xstart.l4) v(xstart.r) v(xstart.t1) v(xstart.t2) v(xstart.t3) v(xstart.t4) v(xstart.nb) v(xstart.cn) v(xstart.su) v(xstart.m) v(xstart.sdd) v(xstart.dd) v(xstart.dead) v(xstart.sun) v(xstart.sud) v(xstart.se) v(xstart.run) v(xstart.str) v(xstart.stb) v(xstart.pu1) v(xstart.pu2) v(xstart.sd) v(xstart.k) v(xstart.ke) v(s) v(da) v(cs) v(tc) v(vrt) v(ta) v(tb)
 
@@ -149,18 +144,6 @@ let in_ta_end = v(ta)[length(v(ta)) - 1]
 alterparam in_ta = $&in_ta_end
 let in_tb_end = v(tb)[length(v(tb)) - 1]
 alterparam in_tb = $&in_tb_end
-let bi_rp_end = v(xbias.rp)[length(v(xbias.rp)) - 1]
-alterparam bi_rp = $&bi_rp_end
-let bi_nr_end = v(xbias.nr)[length(v(xbias.nr)) - 1]
-alterparam bi_nr = $&bi_nr_end
-let bi_tr_end = v(xbias.tr)[length(v(xbias.tr)) - 1]
-alterparam bi_tr = $&bi_tr_end
-let bi_str_end = v(xbias.str)[length(v(xbias.str)) - 1]
-alterparam bi_str = $&bi_str_end
-let bi_tf_end = v(xbias.tf)[length(v(xbias.tf)) - 1]
-alterparam bi_tf = $&bi_tf_end
-let bi_stf_end = v(xbias.stf)[length(v(xbias.stf)) - 1]
-alterparam bi_stf = $&bi_stf_end
 reset
 
 * OPERATING POINT OF THE AC RUNS

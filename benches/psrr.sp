@@ -22,12 +22,7 @@ cload vref 0 1p
 .nodeset v(xdut.xstart.pu2)={st_pu2} v(xdut.xstart.sd)={st_sd} v(xdut.xstart.k)={st_k} v(xdut.xstart.ke)={st_ke} v(xdut.s)={in_s} v(xdut.da)={in_da} v(xdut.cs)={in_cs} v(xdut.tc)={in_tc}
 .nodeset v(xdut.vrt)={in_vrt} v(xdut.ta)={in_ta} v(xdut.tb)={in_tb}
 
-* the mode ramp and the fast sinks also start from the settled transient
-.param bi_rp=0 bi_nr=0 bi_tr=0 bi_str=0 bi_tf=0 bi_stf=0
-.nodeset v(xdut.xbias.rp)={bi_rp} v(xdut.xbias.nr)={bi_nr} v(xdut.xbias.tr)={bi_tr} v(xdut.xbias.str)={bi_str} v(xdut.xbias.tf)={bi_tf} v(xdut.xbias.stf)={bi_stf}
-
 .control
-save v(xdut.xbias.rp) v(xdut.xbias.nr) v(xdut.xbias.tr) v(xdut.xbias.str) v(xdut.xbias.tf) v(xdut.xbias.stf)
 save v(vref) v(xdut.vg) v(xdut.x) v(xdut.a) v(xdut.b)
 save v(xdut.xstart.ens) v(xdut.xstart.l1) v(xdut.xstart.l2) v(xdut.xstart.l3) v(xdut.xstart.l4) v(xdut.xstart.r) v(xdut.xstart.t1) v(xdut.xstart.t2) v(xdut.xstart.t3) v(xdut.xstart.t4) v(xdut.xstart.nb) v(xdut.xstart.cn) v(xdut.xstart.su) v(xdut.xstart.m) v(xdut.xstart.sdd) v(xdut.xstart.dd) v(xdut.xstart.dead) v(xdut.xstart.sun) v(xdut.xstart.sud) v(xdut.xstart.se) v(xdut.xstart.run) v(xdut.xstart.str) v(xdut.xstart.stb) v(xdut.xstart.pu1) v(xdut.xstart.pu2) v(xdut.xstart.sd) v(xdut.xstart.k) v(xdut.xstart.ke) v(xdut.s) v(xdut.da) v(xdut.cs) v(xdut.tc) v(xdut.vrt) v(xdut.ta) v(xdut.tb)
 
@@ -112,18 +107,6 @@ let in_ta_end = v(xdut.ta)[length(v(xdut.ta)) - 1]
 alterparam in_ta = $&in_ta_end
 let in_tb_end = v(xdut.tb)[length(v(xdut.tb)) - 1]
 alterparam in_tb = $&in_tb_end
-let bi_rp_end = v(xdut.xbias.rp)[length(v(xdut.xbias.rp)) - 1]
-alterparam bi_rp = $&bi_rp_end
-let bi_nr_end = v(xdut.xbias.nr)[length(v(xdut.xbias.nr)) - 1]
-alterparam bi_nr = $&bi_nr_end
-let bi_tr_end = v(xdut.xbias.tr)[length(v(xdut.xbias.tr)) - 1]
-alterparam bi_tr = $&bi_tr_end
-let bi_str_end = v(xdut.xbias.str)[length(v(xdut.xbias.str)) - 1]
-alterparam bi_str = $&bi_str_end
-let bi_tf_end = v(xdut.xbias.tf)[length(v(xdut.xbias.tf)) - 1]
-alterparam bi_tf = $&bi_tf_end
-let bi_stf_end = v(xdut.xbias.stf)[length(v(xdut.xbias.stf)) - 1]
-alterparam bi_stf = $&bi_stf_end
 reset
 
 * OPERATING POINT OF THE AC RUN
