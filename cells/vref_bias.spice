@@ -41,6 +41,7 @@ xp3c VREF G3 S3C VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 
 xrf VG G3 VSSA sky130_fd_pr__res_high_po w=0.69 l=1055                       $ 500k, corner near 60 kHz with P3's gates
 xcf CF G3 sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on CF
 xscf CF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode: CF floats near VDDA, VG unloaded
+xpcw CF VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 1 MOhm: CF at VDDA after a start in fast mode
 xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ shorts xrf in fast mode, no DC across
 
 * FIRST-STAGE TAIL
