@@ -19,7 +19,7 @@ xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=
 * MPD FAST LEG, DRAIN SWITCHED
 * The fast legs on VG keep their gates on VG and switch their drains, so no gate
 * charge is shared with VG at a MODE edge.
-xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=82.6                    $ 39k, 2.5 units
+xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=87                    $ 41k, X at DA in fast mode at tt
 xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=40.65 l=2 as=11.79 ad=11.79 ps=82.18 pd=82.18   $ 2.7 uA fast: X at DA with three fast second-stage legs
 xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ NMOS only, VG stays under 1.1 V
 
@@ -44,7 +44,7 @@ xscf CF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ shorts xrf in fast mode, no DC across
 
 * FIRST-STAGE TAIL
-xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=560                     $ 265k: exactly 0.4 of MPD, X at DA
+xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=545                     $ 258k: 0.4 of MPD, X at DA at tt
 xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd=13.38    $ 0.4 uA low power, gm of the pair
 xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=124.4                  $ 59k, 1.8 uA at MPD's 0.1 V
 xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.352 ad=8.352 ps=58.18 pd=58.18  $ +1.8 uA fast
@@ -52,7 +52,7 @@ xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=2
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
-xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 125 nA; 0.10 V across it at ss_cold, 28 mV over saturation
+xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 125 nA; 0.10 V across it at ss_cold, 28 mV over saturation; L 2 adds 6 ppm/C
 
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage

@@ -104,3 +104,18 @@ Two more trials were not kept: the pull-up into DA instead of X made the start-u
 - Failed: low-power settling from enable is 46.9 us at ss_cold (24.1 us at ff_hot, 29.2 us at tt) against the 40 us row; fast-mode settling is 7.7 us at tt, 10.3 us at ss_cold and 7.9 us at ff_hot, slower than the previous 6.8 to 7.5 us. The low-power TC is 11.4 ppm/C at tt, 12.0 at ss_cold and 10.5 at ff_hot (previously 4.8 to 7.3); fast mode rings at cold, see above.
 - Cause: the low-power crossover fell from 58 to 28 kHz and the fast one from 330 to 220 kHz with the larger gate capacitance on X and VG, and the P3 gate filter adds its 3 us time constant to the low-power settling. With X at DA, the offset drift that used to flatten the first-order bow is gone, and VREF now falls 1.1 mV from -40 to 80 C: the R2 slope needs retuning in the core.
 - Open.
+
+## Operating point of the loop and supply-rejection benches with the latched start-up (loop and psrr benches, tt low-power, ss_cold and ff_hot fast)
+- Failed: on the landed circuit the loop bench's operating point gave VREF = 0.361 V at tt in low-power mode and 0.404 V at ss_cold in fast mode while the transient before it had settled at 0.601 V; the AC runs then linearised a wrong state (crossover 1.48 and 2.33 MHz, no margin printed). `signoff sim ... loop` at each corner.
+- Cause: with nodesets on VG, X, A and B alone, Newton does not converge from them within the default 100 iterations, and gmin stepping ends on the start-up latch's metastable point (RUN 0.67 V, STR 1.42 V at tt). Nodesets on the latch's nodes alone were not enough at ss_cold, and all named nodes with 1000 iterations still failed at ff_hot in fast mode on one variant.
+- Fix: both benches set every named node of the top, the bias, the op-amp and the start-up from the settled transient, and allow 10000 Newton iterations (`option itl1`), so the operating point is reached without gmin stepping. The benches print vref_op_v, and the rows loop_vref_op and psrr_vref_op hold it to the window. Since then vref_op_v has equalled vref_v within 0.03 mV in every loop and psrr run at the three corners.
+
+## Loop speed against mismatch (op-amp, bias and core, every corner, enable and loop)
+The 40 us low-power row was missed at 51.2 us (tt) after the mismatch resizing, with crossovers of 28 kHz (low-power) and 216 kHz (fast). Waveforms of the enable bench at tt show three phases: the start-up pulls VG down for about 10 us before it releases; the pair's common source S then climbs from 0.7 to 1.07 V on the 0.2 uA tail for about 12 us (the pair's well and gate capacitance, about 6 pF), while VREF stays near 0.38 V; the loop then rings at its crossover for the rest. Attempts, scratch runs of the cells with the extracted core at tt unless named:
+1. The legs that hang on VG made small at the same W/L (MPD W 16 / L 2, fast MPD leg W 40.65 / L 2, tails and the curvature tail at L 2), P1, P2 and P3 left at W 32 / L 4: crossovers 31 and 228 kHz. VG's capacitance was not what held the loop. P3 at W 16 / L 2 as well moved VREF 5 % (L 2 against P1's L 4) and gained 0.8 degrees: not kept.
+2. Tail 0.4 uA (load 0.2 uA a side) and five second-stage units of W 2 / L 20: 44 kHz and 46 degrees low-power, but settling from enable 57 us. The start-up sinks through the second stage in proportion to its W/L over its start diode's, so halving that W/L delayed the release to 33 us.
+3. Five units of W 2 / L 10 (the second stage's W/L kept) and fast load legs W 5.4 / L 6: settle_lp 36.1 us, settle_fast 6.6 us; low-power margin 47.8 degrees. Without the supply companion on DA the margin would be 63.6 degrees: DA's pole now sets it. Load degeneration 125k (25 mV) in place of 250k and the low-power nulling resistor 1.32 MOhm in place of 880k: 59 kHz, 57.6 degrees, settle_lp 28.4 us. But the load's share of VREF rose to 1.49 % (0.750 mV on 20 um2), and vref_sigma read 2.08 % (30 seeds).
+4. Load and second-stage units W 2.8 / L 14 (39 um2, the same W/L): load share 1.07 %, table RSS 1.53 %.
+In fast mode the margin at ff_hot was 45.8 degrees. A 0.3 pF probe at each node moved it by -17.5 degrees at TB, -7 at B, -0.6 at VG, +0.5 at X and 0 at S: the tap divider was under-compensated. MIMs W 32 (2.1 pF) gave 50.3 degrees; W 34 gave 51.5. The fast nulling resistor at 120k in place of 80k added 2.3 degrees and lifted the fast supply rejection near 0.7 MHz at ff_hot from 4.6 to 8.9 dB.
+Two trims followed. The curvature tail at W 2 / L 2 carried more than at W 4 / L 4 and lifted the hot end: 15.5 ppm/C low-power and 12.4 fast at tt (tempco bench); back at W 4 / L 4 (16 um2 on VG), 9.3 ppm/C in both modes. X - DA, centred by the tail resistor (258k) and the fast MPD leg's (41k): -1.9 to +1.9 mV over the three corners and both modes.
+Result with `signoff sim` at tt, ss_cold and ff_hot: settle_lp 28.5, 39.1 and 23.7 us; settle_fast 6.7, 10.2 and 6.2 us; crossover 55.8, 60.5 and 53.6 kHz low-power and 305, 384 and 268 kHz fast, with margins of 58.7, 63.5 and 53.3 degrees low-power and 55.6, 54.2 and 50.5 fast. The 40 us row holds at every corner, but ss_cold stays near 39 us, above the 30 us aimed at, and the fast supply rejection at ss_cold falls to 5.1 dB (psrr_min, 6 dB): both open.
