@@ -1,6 +1,6 @@
 * vref_bias: mirror of the core current, tails, mode legs, enable and mode decode
 
-.subckt vref_bias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL
+.subckt vref_bias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL STN
 
 * EN AND MODE DECODE
 xinel ENL EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum, static inputs
@@ -41,7 +41,7 @@ xp3c VREF G3 S3C VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 
 xrf VG G3 VSSA sky130_fd_pr__res_high_po w=0.69 l=1055                       $ 500k, corner near 60 kHz with P3's gates
 xcf CF G3 sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on CF
 xscf CF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode: CF floats near VDDA, VG unloaded
-xpcw CF VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 1 MOhm: CF at VDDA after a start in fast mode
+xpcw CF VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 450 kOhm: CF back at VDDA within 4 us after a start in fast mode
 xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ shorts xrf in fast mode, no DC across
 
 * FIRST-STAGE TAIL
@@ -50,6 +50,9 @@ xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd
 xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=124.4                  $ 59k, 1.8 uA at MPD's 0.1 V
 xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.352 ad=8.352 ps=58.18 pd=58.18  $ +1.8 uA fast
 xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, 18 mV, L 0.5 for leakage
+* While the start-up runs, the fast leg also feeds the tail in low-power mode, so S
+* is at its working level when the start-up releases; on 0.4 uA it took 19 us at ss_cold.
+xptb S STN TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ start boost, as xpts
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit

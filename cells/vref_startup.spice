@@ -1,6 +1,6 @@
 * vref_startup: latched start-up, set once node A is above a replica VBE
 
-.subckt vref_startup VDDA VSSA ENL X DA A VG
+.subckt vref_startup VDDA VSSA ENL X DA A VG STN
 
 * EN DECODE
 xine ENS ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum, static input
@@ -63,7 +63,7 @@ xpls STR RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4
 xnls STR RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnre RUN ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ preset by EN low
 xnrd RUN DEAD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ reset by a dead core
-xpsn SUN SU VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ slow rise, holds the start state for B and VREF
+xpsn SUN SU VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ slow rise, holds the start state for B and VREF
 xnsn SUN SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcsn SUN VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7                             $ 0.1 pF, set about 0.3 us after A
 xpsm SUD SUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -74,6 +74,8 @@ xpsd RUN DEAD SE VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 
 * the start drive into a state that holds A at the comparator's threshold.
 xnsb STB RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum buffer
 xpsb STB RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnsl STN STB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ start, active low, for the tail boost
+xpsl STN STB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * BOUNDED PULL-UP
 * While starting, X is tied to DA and a start diode sits beside the load, so the
@@ -91,7 +93,7 @@ xnss DA STB SD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 * VG KICK
 * A MIM held at ground in power-down and while running shares its charge with VG
 * when the start-up begins, so VG starts near the bank's onset, not at VDDA.
-xck K VSSA sky130_fd_pr__cap_mim_m3_1 w=35 l=35                          $ 2.5 pF, VG falls about 1.1 V at tt
+xck K VSSA sky130_fd_pr__cap_mim_m3_1 w=45 l=45                          $ 4.1 pF, VG falls about 1.1 V at tt with the bank on VG
 xnkc K ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ empty in power-down
 xnkr K RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ and while running, ready for a restart
 xnke KE ENS K VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58        $ joined after EN rises

@@ -156,3 +156,18 @@ The 40 us low-power row was missed at 51.2 us (tt) after the mismatch resizing, 
 In fast mode the margin at ff_hot was 45.8 degrees. A 0.3 pF probe at each node moved it by -17.5 degrees at TB, -7 at B, -0.6 at VG, +0.5 at X and 0 at S: the tap divider was under-compensated. MIMs W 32 (2.1 pF) gave 50.3 degrees; W 34 gave 51.5. The fast nulling resistor at 120k in place of 80k added 2.3 degrees and lifted the fast supply rejection near 0.7 MHz at ff_hot from 4.6 to 8.9 dB.
 Two trims followed. The curvature tail at W 2 / L 2 carried more than at W 4 / L 4 and lifted the hot end: 15.5 ppm/C low-power and 12.4 fast at tt (tempco bench); back at W 4 / L 4 (16 um2 on VG), 9.3 ppm/C in both modes. X - DA, centred by the tail resistor (258k) and the fast MPD leg's (41k): -1.9 to +1.9 mV over the three corners and both modes.
 Result with `signoff sim` at tt, ss_cold and ff_hot: settle_lp 28.5, 39.1 and 23.7 us; settle_fast 6.7, 10.2 and 6.2 us; crossover 55.8, 60.5 and 53.6 kHz low-power and 305, 384 and 268 kHz fast, with margins of 58.7, 63.5 and 53.3 degrees low-power and 55.6, 54.2 and 50.5 fast. The 40 us row holds at every corner, but ss_cold stays near 39 us, above the 30 us aimed at, and the fast supply rejection at ss_cold falls to 5.1 dB (psrr_min, 6 dB): both open.
+
+## Low-power start at ss_cold after the merges (start-up and op-amp, ss_cold, enable and startup)
+- Failed: with the latched start-up, the loop-speed sizes and the CF keeper together, settle_lp was 41.4 us and startup 43.6 us at ss_cold in low-power mode, against 40 us (`signoff run`, all benches).
+- Cause: a probed enable run at ss_cold shows VG pulled down for about 12 us before the release, and then the pair's common source S climbing from 0.88 to 1.31 V on the 0.4 uA tail for another 19 us. Until S is up the pair gives the load no current, X falls and I0 drops back (node A from 0.74 to 0.42 V).
+- Tried: a VG kick capacitor of 4.1 pF in place of 2.5 pF moved settle_lp by 0.7 us only.
+- Fix: while the start-up runs, a second switch (xptb, on the start-up's active-low STN) lets the fast tail leg feed S in low-power mode too, so S is near its working level at the release. settle_lp at ss_cold went from 40.7 to 27.7 us and at tt from 33.9 to 23.8 us (enable bench).
+
+## Creep after a fast-mode start (bias, ss_cold, fast mode, enable)
+- Failed: fast-mode settling from enable was 16.7 us at ss_cold, where VREF came within 2.4 mV of its final value at 10 us and crept the rest of the way.
+- Cause: the keeper that holds the P3 filter's plate CF at VDDA in fast mode was about 1 MOhm. At the EN edge VG falls by about 1.3 V and pulls CF down through the 4 pF, and the keeper then recharges it for about 10 us, coupling a slow current into VG.
+- Fix: the keeper at L 8 (about 450 kOhm): 10.9 us at ss_cold. At L 4 the settling was 10.4 us, but the keeper's load on VG cut the fast-mode margin at ff_hot from 52.3 to 49.5 degrees; at L 8 it is 51.6 degrees (loop bench).
+
+## Channel length 20 at ss (start-up, ss_cold)
+- Failed: a plain ngspice run of the start-up with the kit's ss models stops with "Pclm is not positive" for the set delay's PMOS at W 0.42 / L 20; the sign-off runs had not stopped on it.
+- Fix: L 19, as for the stacks, which the kit models at every corner.
