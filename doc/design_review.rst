@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second review of the plan followed. Each row below is a fault that the reviewers showed with a failing case, the fix in the design, and what in this tree covers it. Figures quoted are from the runs named in the README's results table unless a row names its own run.
+The plan was reviewed before any circuit was drawn, and a second review of the plan followed. The faults later found in the first circuit, and the review of the start-up and mode-switch revision, are in the third table. Each row below is a fault that the reviewers showed with a failing case, the fix in the design, and what in this tree covers it. Figures quoted are from the runs named in the README's results table unless a row names its own run.
 
 First review
 ------------
@@ -88,3 +88,83 @@ Second review
      - high
      - The replica and the comparator tail are fed from supply-derived PMOS stacks that run whenever EN is high, and the comparator's replica side is twice as wide, so it starts the reference at A = replica. An NMOS pair keeps the comparison working with A near 0.85 V at -40 C. The start-up lifts X, with X tied to DA, and never touches A, B or VREF.
      - startup at every corner; mismatch samples start from the zero-current state and are held to the vref_v window.
+
+Faults in the first circuit
+---------------------------
+
+These were found by simulating the first circuit at the corners and crossings named, with 1 pF on VREF and EN through 1 kOhm. Rows 13 to 19 are the faults, rows 20 to 25 the findings of the review of the revised start-up and mode-switch plan, which one reviewer with no part in it worked through on copies of the first cells before the revision was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ff and fs, -40 C, 1.98 V, MODE 1 to 0 with EN high: node A dips 66 mV against 4 to 7 mV of comparator margin, the start-up fires again and VREF reaches 1.66 V for 11 to 20 us.
+     - high
+     - The start-up holds its released state in a latch: EN low presets it to start, the comparator sets it once node A is above the replica, and only EN low or a dead-core detector resets it. A MODE switch can no longer fire it; a probed modestep run at fs and ff, -40 C, 1.98 V kept the latch released through both switches.
+     - supplydip bench, rows supplydip_vref and supplydip_recover at every corner (met). The row for VREF through MODE switches (modestep_low, modestep_high) stays open because of row 15.
+   * - 14
+     - Fast-mode settling from EN 6.8 to 7.5 us against 4 us: the X-to-DA tie opens before the pull-up stops, I0 overshoots to 2.9 times its value and VREF to 1.36 V.
+     - high
+     - Latch preset at EN, VG kick capacitor, bounded start drive with a start diode beside the load, and the tail boosted while starting. Still open: 7.3 us at tt, 10.9 us at ss_cold and 6.3 us at ff_hot, after six recorded attempts (Design failures, "Fast-mode settling from enable").
+     - settle_fast (pending, with its best figure); settle_lp and startup at every corner (met).
+   * - 15
+     - A MODE switch moves VREF by 89 to 152 mV and takes about 10 us to recover: the load's fast legs draw at once while S and DA lag.
+     - high
+     - Not mended. A ramped fast tail with copied load sinks and ideal ramped gates in the reviewed order were tried (best 67 to 119 mV); the mode legs still switch at once. The keeper on the P3 filter's plate removed a 603 mV collapse at the first switch after a fast-mode start.
+     - modestep_glitch, modestep_low, modestep_high and mode_rise_settle (pending, with their best figures); mode_fall_settle and modestep_recover (met).
+   * - 16
+     - Systematic offset X - DA of +11.7 mV in low-power mode and -5 to -10 mV in fast mode; VREF falls 2 mV from 80 to 125 C at fs, 1.62 V, and moves 1.4 to 4.7 mV with MODE.
+     - medium
+     - The second stage is five instances of the load device with a fifth of its degeneration, the fast legs at the load's density, and the tail resistors set so that X equals DA. X - DA is -1.9 to +1.9 mV over the corners in both modes.
+     - the project's row opamp_offset (loop bench, within 4 mV, both modes, every corner), which the first circuit misses at +17 mV.
+   * - 17
+     - Mismatch sigma 2.33 % (30 seeds) against 2 %, led by the NMOS load, the pair, P2 and the R2 strips.
+     - high
+     - Pair W 240 / L 3.33, load W 2.8 / L 14 over 125 kOhm, P1 to P3 W 32 / L 4, fast load legs W 5.4 / L 6. The one-device table is kept in the note Mismatch (RSS 1.52 %).
+     - vref_sigma, 30 fixed seeds (met); mismatch_start_samples, 30 samples at -40, 27 and 125 C in both modes from the zero-current state (met).
+   * - 18
+     - Supply ripple amplified above 50 kHz in low-power mode: -4.6 dB at 100 kHz and -6.2 dB at 158 kHz at tt.
+     - medium
+     - A 1.2 MOhm nulling resistor added in low-power mode and a 500 kOhm / 4 pF filter on the P3 gates in low-power mode, both bypassed by switches whose ends sit at one DC voltage in fast mode. Low-power rejection is now 11.1 dB or more at every frequency; fast mode reaches 5.8 dB at ss_cold.
+     - the project's row psrr_min (10 Hz to 10 MHz, both modes, every corner; pending at 5.8 dB in fast mode at ss_cold) and psrr_10k (met).
+   * - 19
+     - `make doc` needs matplotlib, which neither the CI script nor the README named.
+     - low
+     - The CI script installs matplotlib and the README names it.
+     - .ci/run
+   * - 20
+     - Review of the revision: fast tail and load legs with the low-power second stage are unstable at ff and fs, -40 C, 1.98 V (VREF 0.56 to 1.65 V, never recovering), a state the planned MODE order passes through.
+     - high
+     - Not entered by the kept circuit, whose legs still switch together. The ramped trial that switched the first stage alone fell to 45 to 53 degrees of fast-mode margin and was not kept.
+     - phase_margin at every corner in both modes; fs and ff at -40 C, 1.98 V in the crossings table.
+   * - 21
+     - Review: the planned fast branch joined two current sources at DF, which the NMOS wins (DF at 0.06 to 0.18 V against VG at 0.3 to 1.0 V); the join kicks VREF 14 to 37 mV.
+     - high
+     - Not built: the branch at DF was tried only with ideal gates, where enabling it kicked X by 20 mV through the fast legs' gate charge.
+     - modestep_glitch (pending).
+   * - 22
+     - Review: the comparator output was clamped to its release level in power-down, so a latch set by it is set before the comparator wakes, for 0.6 to 1.5 us after EN.
+     - medium
+     - SU is held at the start level in power-down, and the set is in series with a switch that the dead-core detector opens, so reset wins.
+     - startup, enable and modestep_recover at every corner (met); twenty EN and MODE edge cases at ss_cold and ff_hot run once outside CI, all settling inside the window.
+   * - 23
+     - Review: the stack current against I0 spreads 5.4 to 17.8 over the corners and crossings, so the dead-core trip point runs from 0.17 to 0.55 I0.
+     - medium
+     - A bank copy at an eighth of I0 against a quarter of the stack, so the trip point lies near a fifth of I0 at tt and between about 0.11 and 0.35 of I0 over the stack's spread, below the deepest dip of a running reference.
+     - supplydip and modestep at every corner, and the crossings table.
+   * - 24
+     - Review: during the supply dip the detector's sink is off (about 1 nA at 0.9 V); the first core recovered by itself with VREF peaks of 1.36 to 1.64 V.
+     - low
+     - Reset by the detector holds the latch in start until the bank runs again; the detector's slow inverter stretches a short reset so the weak latch flips.
+     - supplydip bench, rows supplydip_vref and supplydip_recover at every corner.
+   * - 25
+     - Review: a series limiter in the fast tail leg eats headroom (0.132 V at ss_cold against the 0.1 V row).
+     - low
+     - Not entered: the kept circuit has no limiter in the tail; the fast tail's switch and the start boost switch are W 10 / L 0.5 in parallel. The tail keeps 0.114 V at ss_cold in fast mode.
+     - tail_headroom at every corner.

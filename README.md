@@ -30,45 +30,67 @@ The op-amp forces node A (Q1) and node B (R1 over eight Q2 units) equal through 
 
 VREF = R4 (3 I0 + I_NL)
 
-I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of the first-order bow. All resistors are res_high_po strips 0.69 um wide, so their temperature coefficient cancels in the ratios. MODE adds tail and load legs together, and an MPD leg with a second-stage leg, each by switching its drain. Each cell's netlist in `cells/` gives the reason for every size beside the device. Design failures and their fixes are kept in the note Design failures, and the review of the plan in Design review, both in `doc/`.
+I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of the first-order bow. All resistors are res_high_po strips 0.69 um wide, so their temperature coefficient cancels in the ratios. Each cell's netlist in `cells/` gives the reason for every size beside the device. Design failures and their fixes are kept in the note Design failures, the mismatch budget in Mismatch, the reviews in Design review and the crossings table in Crossings, all in `doc/`.
+
+The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank at 1.1 to 2.4 times I0. While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low or a dead-core detector (a copy of the bank at an eighth of I0 against a quarter of the start-up's own bias) put it back to start, so the reference restarts after a supply dip with EN tied to VDDA.
+
+MODE adds, by drain switches, a fast tail leg (0.4 to 2.2 uA) with fast load legs, and a fast MPD leg with fast second-stage legs, all at the load's and MPD's densities, so X stays at DA (within 2 mV) and VREF moves by under 0.3 mV with MODE once settled. In low-power mode a 1.2 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 55 kHz crossover; in fast mode switches whose two ends sit at one DC voltage bypass both. The legs still switch at once, so VREF steps by 72 to 138 mV at a MODE switch and recovers in 4 to 17 us; that row is open.
+
+The core is drawn by `layout/vref_core.py` (klayout.db), which reads every size from `cells/vref_core.spice`: a 5 by 5 array of the kit's pnp with Q1 at the centre, the eight Q2 units around it and sixteen dummies on the ring; the input pair as 48 fingers in ABBA order with two dummy fingers at each end in its own well; R1, R2A, R2B and R4 as 148 interleaved strips with a dummy strip at each end; the two divider MIMs. Each resistor is drawn as strips in series, and the schematic lists the same strips (written by `cells/core_strips.py`), because every strip carries its own head resistance. `make layout` writes `build/gds/vref_core.gds`; no GDS is committed. The layout passes the kit's KLayout deck and Magic's DRC with no error and matches its schematic in netgen, and every bench simulates its extracted netlist (Magic, capacitance), while the other four blocks stay schematic with estimated wire loads.
 
 ![VREF over temperature](doc/vref_temperature.png) ![enable at tt](doc/enable_tt.png)
 
+![vref_core layout](doc/vref_core_layout.png)
+
 ## Results
 
-All figures are from the schematic with estimated wire loads (no layout is drawn yet), untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (64 s of wall time on 8 cores, with the pytest suite). The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The plots are drawn by `doc/plots.py` from that run's spec folder (`make doc`, which also fills the table below).
+All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (WALLTIME of wall time on 8 cores for the whole CI script). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table and the plots are made by `make doc` (`doc/results.py` and `doc/plots.py`) from that run's spec folder.
 
 <!-- results: made by doc/results.py -->
-| figure | limit | tt low-power | tt fast | worst over corners | status |
-|---|---|---|---|---|---|
-| settled VREF | >= 0.594 and <= 0.606 V | 0.6004 | 0.6018 | 0.6018 | met |
-| box-method TC | <= 20 ppm/C | 4.987 | 6.854 | 6.854 | met |
-| box-method TC, every corner | <= 40 ppm/C | 4.987 | 6.854 | 7.335 | met |
-| box-method TC, stretch | <= 12 ppm/C | 4.987 | 6.854 | 6.854 | stretch, met |
-| mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | 0.02329 | - | 0.02329 | open |
-| settling from EN, fast | <= 4 us | - | 6.815 | 7.495 | open |
-| settling from EN, low-power | <= 40 us | 22.02 | - | 22.02 | met |
-| start-up from a supply ramp | <= 40 us | 21.29 | 5.813 | 22.16 | met |
-| loop phase margin | >= 50 deg | 55.85 | 59.89 | 51.97 | met |
-| supply rejection at 10 kHz | >= 30 dB | 34.15 | - | 32.85 | met |
-| supply current, low-power | <= 8 uA | 7.103 | - | 7.103 | met |
-| supply current, fast | <= 40 uA | - | 12.15 | 12.15 | met |
-| power-down current, stretch | <= 20 nA | 0.5296 | - | 6.23 | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 113.7 | 112.3 | 152.1 | open |
-| settling after 1 us of EN low | <= 40 us | 21.47 | 6.262 | 21.47 | met |
-| op-amp tail source-drain voltage | >= 0.1 V | 0.6286 | 0.5077 | 0.1324 | met |
-| model against transistors | <= 1 mV | - | - | - | open, not built |
+| figure | limit | tt low-power | tt fast | worst over corners | source | status |
+|---|---|---|---|---|---|---|
+| settled VREF | >= 0.594 and <= 0.606 V | 0.6009 | 0.6009 | 0.6009 | extracted core | met |
+| box-method TC | <= 20 ppm/C | 9.554 | 9.279 | 9.554 | extracted core | met |
+| box-method TC, every corner | <= 40 ppm/C | 9.554 | 9.279 | 10.25 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 9.554 | 9.279 | 9.554 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | - | - | 0.01787 | extracted core | met |
+| settling from EN, fast | <= 4 us | - | 7.269 | 10.89 | extracted core | open |
+| settling from EN, low-power | <= 40 us | 24.14 | - | 27.73 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 19.42 | 6.963 | 22.43 | extracted core | met |
+| loop phase margin | >= 50 deg | 59.89 | 56.6 | 51.57 | extracted core | met |
+| supply rejection at 10 kHz | >= 30 dB | 50.81 | - | 42.72 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 13.93 | 9.31 | 5.817 | extracted core | open |
+| supply current, low-power | <= 8 uA | 7.401 | - | 7.401 | extracted core | met |
+| supply current, fast | <= 40 uA | - | 12.01 | 12.01 | extracted core | met |
+| power-down current, stretch | <= 20 nA | 1.07 | - | 12.5 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 100.4 | 100.4 | 137.6 | extracted core | open |
+| lowest VREF through MODE switches | >= 0.588 V | 0.5005 | 0.5005 | 0.4649 | extracted core | open |
+| highest VREF through MODE switches | <= 0.612 V | 0.6513 | 0.6513 | 0.6536 | extracted core | open |
+| settling after MODE rises | <= 4 us | 4.285 | 4.285 | 5.126 | extracted core | open |
+| settling after MODE falls | <= 40 us | 12.9 | 12.9 | 16.65 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 22.31 | 3.796 | 22.31 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.13 | 4.166 | 20.13 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | - | - | 0.5764 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.05044 | 0.02524 | 1.904 | extracted core | met |
+| op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4801 | 0.1137 | extracted core | met |
+| model against transistors | <= 1 mV | - | - | - | - | open, not built |
 <!-- end of results -->
 
-Rows marked open are listed in `signoff/pending` with their reason, and the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted faults that remove the start-up pull-up and the Miller capacitor's supply companion are caught. The Python model, the drawn core, the datasheet and the curvature and layout faults are not built yet and stand in `signoff/pending` too.
+Rows marked open are listed in `signoff/pending` with their best figure and reason; the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted faults that remove the start-up pull-up and the Miller capacitor's supply companion are caught.
+
+The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same run gave SIGNOFF PASS there, with I0 = CORE_I0 uA and an area of CORE_AREA um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
+
+Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us), the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it), and supply rejection in fast mode at ss_cold (5.8 dB against the project's 6 dB at its worst frequency). The Python model, its noise estimate, the datasheet and the curvature fault are not built yet and stand in `signoff/pending` too.
+
+Outside CI, `make crossings` runs the shortest bench of each block at twelve crossings (skewed process at both temperature and supply ends, slow and hot at low supply, fast and cold at high supply, and the passives against the transistors) and writes the note Crossings in `doc/`, failures too.
 
 ## Set-up and tests
 
-Two commands on a fresh machine with the kit, ngspice and signoff installed:
+Two commands on a fresh machine with the kit, ngspice, Magic, Netgen, KLayout and signoff installed:
 
 ```
-make sim        # the main job: the enable bench at tt through signoff sim
-bash .ci/run    # installs what the tests use, then runs make test
+make sim        # the main job: the drawn core, then the enable bench at tt through signoff sim
+bash .ci/run    # installs what the tests use (pytest, numpy, matplotlib, and the klayout module where missing), then runs make test
 ```
 
-`make test` runs the pytest suite of the measurement scripts in `measure/`, then `signoff run signoff/roan_vref.toml` whole. The project needs signoff, the sign-off command of this workplace, which judges the benches against the locked limits in `signoff/roan_vref.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs the pytest suite of the measurement scripts and of the generated strip netlist, draws the core, then runs `signoff run` whole on each configuration in `signoff/`. `make doc` needs matplotlib. The project needs signoff, the sign-off command of this workplace, which judges the benches against the locked limits in `signoff/roan_vref.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -33,3 +33,5 @@ The previous revision's changes: 250 kOhm under each low-power load device (gm t
 The six R2 strips (0.59 % together) are now the second largest item after the load; they belong to the drawn core and were not resized.
 
 `signoff sim signoff/roan_vref.toml mismatch --corner tt` (30 fixed seeds) gives sigma/mean 1.66 % on the present cells (before: 1.74 %; the revision before that: 2.33 %), against the specification's 2 %; samples from 0.5805 to 0.6243 V. The same run's 180 start samples (-40, 27 and 125 C, both modes) lie from 0.5775 to 0.6343 V; in fast mode sigma/mean is 2.2 to 2.3 %, where the W 1.8 / L 2 fast legs had put three samples at 0.499 to 1.232 V. A 30-sample estimate scatters by about 13 %, so the table's 1.52 % is the figure to design by.
+
+The whole sign-off run named in the README, after the start boost and the keeper change, gives sigma/mean 1.79 % from the same 30 seeds, and its 180 start samples lie from 0.576 to 0.623 V.
