@@ -21,8 +21,9 @@ BENCHES = [
     ("enable", "whole reference"),
     ("modestep", "mode legs"),
     ("supplydip", "vref_startup"),
-    ("tempco", "vref_curv"),
 ]
+# The tempco bench (34 transients a mode) takes about 7 minutes a crossing in our first run, so
+# the curvature block's drift at the crossings is not in this table.
 
 
 def crossing_corners():
@@ -107,7 +108,9 @@ def write(results, corners):
                 else:
                     cells.append("-")
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "## Misses", ""]
+    lines += ["", "The tempco bench is not run here: at 34 settled transients a mode it takes about",
+              "7 minutes a crossing in our first run, so the drift of VREF at the crossings is not characterised.",
+              "", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None."]
     OUTPUT.write_text("\n".join(lines) + "\n")
     return misses

@@ -171,3 +171,8 @@ Result with `signoff sim` at tt, ss_cold and ff_hot: settle_lp 28.5, 39.1 and 23
 ## Channel length 20 at ss (start-up, ss_cold)
 - Failed: a plain ngspice run of the start-up with the kit's ss models stops with "Pclm is not positive" for the set delay's PMOS at W 0.42 / L 20; the sign-off runs had not stopped on it.
 - Fix: L 19, as for the stacks, which the kit models at every corner.
+
+## Half-on state after a fast-mode start (start-up and loop, fs, -40 C, 1.98 V, fast mode; crossings)
+- Failed: from the EN edge in fast mode at this crossing the start-up released at 3.5 us with VREF at 0.64 V, the loop then pulled the bank down past the pnps' conduction, and the reference stayed at VREF = 0.12 to 0.13 V with node A at 0.23 to 0.26 V until the end of the 120 us run (enable bench of `make crossings`, probed). The same crossing starts from a supply ramp and from the dip, and low-power mode starts there.
+- Cause: the bank then carries about a fifth of I0, inside the dead zone where R2 takes all the current and the op-amp sees no error, but above the dead-core detector's trip, so the latch stays released. The detector guards only the zero-current state.
+- Not mended. A restart on the comparator's output held for several microseconds (A far below the replica) is the next step; an earlier timer of that kind broke the AC operating point of the loop and supply benches, which now start from every inner node of the settled transient. Listed in signoff/pending.
