@@ -44,7 +44,7 @@ The core is drawn by `layout/vref_core.py` (klayout.db), which reads every size 
 
 ## Results
 
-All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (WALLTIME of wall time on 8 cores for the whole CI script). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table and the plots are made by `make doc` (`doc/results.py` and `doc/plots.py`) from that run's spec folder.
+All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (11 min 40 s of wall time on 8 cores for the whole CI script). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table and the plots are made by `make doc` (`doc/results.py` and `doc/plots.py`) from that run's spec folder.
 
 <!-- results: made by doc/results.py -->
 | figure | limit | tt low-power | tt fast | worst over corners | source | status |
@@ -78,7 +78,7 @@ All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` tha
 
 Rows marked open are listed in `signoff/pending` with their best figure and reason; the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted faults that remove the start-up pull-up and the Miller capacitor's supply companion are caught.
 
-The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same run gave SIGNOFF PASS there, with I0 = CORE_I0 uA and an area of CORE_AREA um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
+The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same run gave SIGNOFF PASS there, with I0 = 1.0628 uA and an area of 22805 um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
 
 Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us), the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it), and supply rejection in fast mode at ss_cold (5.8 dB against the project's 6 dB at its worst frequency). The Python model, its noise estimate, the datasheet and the curvature fault are not built yet and stand in `signoff/pending` too.
 
