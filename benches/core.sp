@@ -2,6 +2,7 @@
 
 * pair off: S, DA and X at ground; VREF and VRT see only R4
 xdut 0 a b ta tb tc vref vrt 0 0 0 vref_core
+cload vref 0 1p
 
 * SERVO, BENCH ONLY: equal currents into A and B, integrated until V(A) = V(B)
 bia 0 a i = 1e-6*v(ctl)

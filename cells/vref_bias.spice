@@ -25,11 +25,11 @@ xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211                                         $ 100k, as MPD
-xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P1, I0 into A
+xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P1, I0 into A; 128 um2 for the core's offset
 xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P2, I0 into B
+xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P2, I0 into B; 128 um2; 0.85 % of VREF's spread at 32 um2
 xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp3a VREF G3 S3A VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ P3, three units, 3 I0 into R4
+xp3a VREF G3 S3A VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ P3, three units, 3 I0 into R4; P1's size, so the ratio holds over temperature
 xr3b VDDA S3B VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp3b VREF G3 S3B VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xr3c VDDA S3C VSSA sky130_fd_pr__res_high_po w=0.69 l=211
@@ -56,7 +56,7 @@ xptb S STN TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=2
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
-xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 125 nA; 0.10 V across it at ss_cold, 28 mV over saturation; L 2 adds 6 ppm/C
+xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 125 nA; 0.12 V across it at ss_cold in both modes (enable, settled); L 2 adds 6 ppm/C
 
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage
