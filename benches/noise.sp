@@ -1,0 +1,122 @@
+* noise: output noise estimate of VREF from .noise
+.include cells/roan_vref.spice
+
+vdd vdda 0 dc {vdd} ac 1
+* The DC value holds EN high for the operating point of the noise run. The
+* supply only names the analysis: the figures are output noise at VREF.
+ven en_drive 0 dc {vdd} pwl(0 0 2u 0 2.002u {vdd})
+ren en_drive en 1k
+vmode mode_drive 0 {mode*vdd}
+rmode mode_drive mode 1k
+xdut vdda 0 en mode vref roan_vref
+cload vref 0 1p
+
+* op-point guesses, replaced by the settled transient values below;
+* the cells' inner nodes are set too, or the operating point can land with the
+* start-up latch still set
+.param t_vg=0 t_x=0 t_a=0 t_b=0 t_da=0 t_s=0 t_ta=0 t_tb=0 t_tc=0 t_vrt=0 t_cs=0 t_enl=0 t_mfh=0 t_mfl=0
+.param u_cn=0 u_dd=0 u_dead=0 u_ens=0 u_k=0 u_ke=0 u_l1=0 u_l2=0 u_l3=0 u_l4=0 u_m=0 u_nb=0 u_pu1=0 u_pu2=0 u_r=0 u_run=0 u_sd=0 u_sdd=0 u_se=0 u_str=0 u_su=0 u_sud=0 u_sun=0 u_t1=0 u_t2=0 u_t3=0 u_t4=0 u_stb=0
+.nodeset v(xdut.vg)={t_vg} v(xdut.x)={t_x} v(xdut.a)={t_a} v(xdut.b)={t_b} v(xdut.da)={t_da} v(xdut.s)={t_s} v(xdut.ta)={t_ta} v(xdut.tb)={t_tb} v(xdut.tc)={t_tc} v(xdut.vrt)={t_vrt} v(xdut.cs)={t_cs} v(xdut.enl)={t_enl} v(xdut.mfh)={t_mfh} v(xdut.mfl)={t_mfl}
+.param w_sd=0 w_sdf=0 w_df=0 w_s1=0 w_s2=0 w_s3a=0 w_s3b=0 w_s3c=0 w_g3=0 w_cf=0 w_st=0 w_stf=0 w_tf=0 w_sc=0 w_enh=0
+.param y_nla=0 y_nlb=0 y_lfa=0 y_lfb=0 y_n2s=0 y_n2f=0 y_zf=0 y_z=0
+.nodeset v(xdut.xbias.sd)={w_sd} v(xdut.xbias.sdf)={w_sdf} v(xdut.xbias.df)={w_df} v(xdut.xbias.s1)={w_s1} v(xdut.xbias.s2)={w_s2} v(xdut.xbias.s3a)={w_s3a} v(xdut.xbias.s3b)={w_s3b} v(xdut.xbias.s3c)={w_s3c} v(xdut.xbias.g3)={w_g3} v(xdut.xbias.cf)={w_cf} v(xdut.xbias.st)={w_st} v(xdut.xbias.stf)={w_stf} v(xdut.xbias.tf)={w_tf} v(xdut.xbias.sc)={w_sc} v(xdut.xbias.enh)={w_enh}
+.nodeset v(xdut.xopamp.nla)={y_nla} v(xdut.xopamp.nlb)={y_nlb} v(xdut.xopamp.lfa)={y_lfa} v(xdut.xopamp.lfb)={y_lfb} v(xdut.xopamp.n2s)={y_n2s} v(xdut.xopamp.n2f)={y_n2f} v(xdut.xopamp.zf)={y_zf} v(xdut.xopamp.z)={y_z}
+.nodeset v(xdut.xstart.cn)={u_cn} v(xdut.xstart.dd)={u_dd} v(xdut.xstart.dead)={u_dead} v(xdut.xstart.ens)={u_ens} v(xdut.xstart.k)={u_k} v(xdut.xstart.ke)={u_ke} v(xdut.xstart.l1)={u_l1} v(xdut.xstart.l2)={u_l2} v(xdut.xstart.l3)={u_l3} v(xdut.xstart.l4)={u_l4} v(xdut.xstart.m)={u_m} v(xdut.xstart.nb)={u_nb} v(xdut.xstart.pu1)={u_pu1} v(xdut.xstart.pu2)={u_pu2} v(xdut.xstart.r)={u_r} v(xdut.xstart.run)={u_run} v(xdut.xstart.sd)={u_sd} v(xdut.xstart.sdd)={u_sdd} v(xdut.xstart.se)={u_se} v(xdut.xstart.str)={u_str} v(xdut.xstart.su)={u_su} v(xdut.xstart.sud)={u_sud} v(xdut.xstart.sun)={u_sun} v(xdut.xstart.t1)={u_t1} v(xdut.xstart.t2)={u_t2} v(xdut.xstart.t3)={u_t3} v(xdut.xstart.t4)={u_t4} v(xdut.xstart.stb)={u_stb}
+
+.control
+save v(vref) v(xdut.vg) v(xdut.x) v(xdut.a) v(xdut.b) v(xdut.da) v(xdut.s) v(xdut.ta) v(xdut.tb) v(xdut.tc) v(xdut.vrt) v(xdut.cs) v(xdut.enl) v(xdut.mfh) v(xdut.mfl) v(xdut.xstart.cn) v(xdut.xstart.dd) v(xdut.xstart.dead) v(xdut.xstart.ens) v(xdut.xstart.k) v(xdut.xstart.ke) v(xdut.xstart.l1) v(xdut.xstart.l2) v(xdut.xstart.l3) v(xdut.xstart.l4) v(xdut.xstart.m) v(xdut.xstart.nb) v(xdut.xstart.pu1) v(xdut.xstart.pu2) v(xdut.xstart.r) v(xdut.xstart.run) v(xdut.xstart.sd) v(xdut.xstart.sdd) v(xdut.xstart.se) v(xdut.xstart.str) v(xdut.xstart.su) v(xdut.xstart.sud) v(xdut.xstart.sun) v(xdut.xstart.t1) v(xdut.xstart.t2) v(xdut.xstart.t3) v(xdut.xstart.t4) v(xdut.xstart.stb) v(xdut.xbias.sd) v(xdut.xbias.sdf) v(xdut.xbias.df) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s3a) v(xdut.xbias.s3b) v(xdut.xbias.s3c) v(xdut.xbias.g3) v(xdut.xbias.cf) v(xdut.xbias.st) v(xdut.xbias.stf) v(xdut.xbias.tf) v(xdut.xbias.sc) v(xdut.xbias.enh) v(xdut.xopamp.nla) v(xdut.xopamp.nlb) v(xdut.xopamp.lfa) v(xdut.xopamp.lfb) v(xdut.xopamp.n2s) v(xdut.xopamp.n2f) v(xdut.xopamp.zf) v(xdut.xopamp.z)
+
+* SETTLED STATE
+tran 10n 100u
+meas tran vref_v avg v(vref) from=95u to=100u
+let last = length(time) - 1
+foreach n vg x a b da s ta tb tc vrt cs enl mfh mfl
+  let end_value = v(xdut.$n)[last]
+  alterparam t_$n = $&end_value
+end
+foreach n cn dd dead ens k ke l1 l2 l3 l4 m nb pu1 pu2 r run sd sdd se str su sud sun t1 t2 t3 t4 stb
+  let end_value = v(xdut.xstart.$n)[last]
+  alterparam u_$n = $&end_value
+end
+foreach n sd sdf df s1 s2 s3a s3b s3c g3 cf st stf tf sc enh
+  let end_value = v(xdut.xbias.$n)[last]
+  alterparam w_$n = $&end_value
+end
+foreach n nla nlb lfa lfb n2s n2f zf z
+  let end_value = v(xdut.xopamp.$n)[last]
+  alterparam y_$n = $&end_value
+end
+reset
+
+* OPERATING POINT OF THE NOISE RUN
+* from the settled point Newton can need thousands of iterations; gmin
+* stepping instead can end on the latch's metastable point
+option itl1=10000
+op
+let vref_op_v = v(vref)
+print vref_op_v
+
+* OUTPUT NOISE
+* every figure below is an estimate from .noise; the last argument adds the
+* summary, each device's own spectrum
+noise v(vref) vdd dec 20 0.1 100k 1
+setplot noise1
+let i10 = mean(frequency lt 9.99) * length(frequency)
+let i1k = mean(frequency lt 999) * length(frequency)
+let last = length(frequency) - 1
+let noise_10_nv = onoise_spectrum[i10] * 1e9
+let noise_1k_nv = onoise_spectrum[i1k] * 1e9
+let noise_100k_nv = onoise_spectrum[last] * 1e9
+print noise_10_nv noise_1k_nv noise_100k_nv
+
+* INTEGRATED NOISE
+* the power spectrum of this run integrated by trapezoids, 20 a decade
+let power = integ(onoise_spectrum ^ 2)
+let noise_lf_uv = sqrt(power[i10]) * 1e6
+let noise_wide_uv = sqrt(power[last] - power[i10]) * 1e6
+print noise_lf_uv noise_wide_uv
+
+* POLY RESISTOR NOISE
+* share of the 10 Hz to 100 kHz power in the summary spectra of all res_high_po elements
+* (rhead, rbody), named from the vector list; the loop runs in a small plot: a let in
+* the noise plot is slow
+display > noise_vectors.txt
+let res_sq = 0 * frequency
+setplot new
+let noise_res_count = 0
+fopen vectors noise_vectors.txt
+fread line $vectors size
+while $size >= 0
+  strstr start "$line" onoise_r.
+  if $start >= 0
+    foreach element .rbody .rhead
+      strstr at "$line" $element
+      let after = $at + 6
+      let chars = after - $start
+      strslice next "$line" $&after 1
+      strcmp sub "$next" _
+      if $at > 0 and $sub ne 0
+        strslice name "$line" $start $&chars
+        let noise1.res_sq = noise1.res_sq + noise1.$name ^ 2
+        let noise_res_count = noise_res_count + 1
+      end
+    end
+  end
+  fread line $vectors size
+end
+fclose $vectors
+print noise_res_count
+setplot noise1
+let res_power = integ(res_sq)
+let noise_res_share = (res_power[last] - res_power[i10]) / (power[last] - power[i10])
+print noise_res_share
+if noise_res_share lt 0.01
+  echo "resistor noise is missing: the res_high_po devices add almost nothing"
+end
+
+* CURVE FOR THE DATASHEET, ONE FILE A RUN (ONE MODE A RUN)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.dat onoise_spectrum
+.endc
+.end
