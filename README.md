@@ -30,7 +30,7 @@ The op-amp forces node A (Q1) and node B (R1 over eight Q2 units) equal through 
 
 VREF = R4 (3 I0 + I_NL)
 
-I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of the first-order bow. All resistors are res_high_po strips 0.69 um wide, so their temperature coefficient cancels in the ratios. Each cell's netlist in `cells/` gives the reason for every size beside the device. Design failures and their fixes are kept in the note Design failures, the mismatch budget in Mismatch, the reviews in Design review and the crossings table in Crossings, all in `doc/`.
+I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of the first-order bow. All resistors are res_high_po strips 0.69 um wide, so their temperature coefficient cancels in the ratios. Each cell's netlist in `cells/` gives the reason for every size beside the device. Design failures and their fixes are kept in the note Design failures, the mismatch budget in Mismatch, the reviews in Design review, the crossings table in Crossings and the longer runs that CI does not make (300 mismatch samples, VREF against supply at each corner; `make records`) in Records, all in `doc/`.
 
 The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank at 1.1 to 2.4 times I0. While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low or a dead-core detector (a copy of the bank at an eighth of I0 against a quarter of the start-up's own bias) put it back to start, so the reference restarts after a supply dip with EN tied to VDDA.
 
