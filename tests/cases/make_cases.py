@@ -47,6 +47,16 @@ CREEP = 4 * BAND * VREF
 # early excursion before the edge
 EARLY_START, EARLY_END = 5e-6, 8e-6
 
+# plots: a small spec folder, every corner and mode
+PLOT_FOLDER = FOLDER / "plots"
+PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
+# VREF step between corners, model against transistors, V
+CORNER_STEP = 1e-3
+MODEL_GAP = 0.2e-3
+# mode switches and EN low period of the modestep bench, us
+MODE_RISE, MODE_FALL, EN_LOW = 60, 120, 180
+GLITCH = 0.05
+
 
 def parabola(temperature):
     return VREF * (1 - CURVATURE * (temperature - PEAK) ** 2)
@@ -161,9 +171,48 @@ def cases():
     return result
 
 
+def plot_cases():
+    result = {}
+    temperature = sweep(step=55.0)
+    frequency = 10.0 ** np.arange(1, 8)
+    # transients on us grids
+    time = np.array([0, 2, 3, 10, 40, 120])
+    vref = enable(time, [(0, 0), (2, 0), (10, VREF), (120, VREF)])
+    en = enable(time, [(0, 0), (2, 0), (3, ENABLE), (120, ENABLE)])
+    step_time = np.array([0, 2, 3, 10, 60, 61, 65, 120, 121, 137, 180, 181, 182, 200, 260])
+    step_vref = enable(step_time, [(0, 0), (2, 0), (10, VREF), (MODE_RISE, VREF),
+                                   (MODE_RISE + 1, VREF * (1 - GLITCH)), (MODE_RISE + 5, VREF),
+                                   (MODE_FALL, VREF), (MODE_FALL + 1, VREF * (1 + GLITCH)),
+                                   (MODE_FALL + 17, VREF), (EN_LOW, VREF), (EN_LOW + 1, 0),
+                                   (EN_LOW + 2, 0), (200, VREF), (260, VREF)])
+    step_en = enable(step_time, [(0, 0), (2, 0), (3, ENABLE), (EN_LOW, ENABLE), (EN_LOW + 1, 0),
+                                 (EN_LOW + 2, ENABLE), (260, ENABLE)])
+    for number, corner in enumerate(PLOT_CORNERS):
+        for mode in (0, 1):
+            folder = f"{corner}_mode_{mode}"
+            level = parabola(temperature) + number * CORNER_STEP
+            step_mode = ENABLE * enable(step_time, [(0, mode), (MODE_RISE, mode), (MODE_RISE + 1, 1 - mode),
+                                                    (MODE_FALL, 1 - mode), (MODE_FALL + 1, mode), (260, mode)])
+            result[f"tempco/{folder}_vdd_1.8/tempco.dat"] = table(("temperature", "vref"), temperature, level)
+            result[f"model/{folder}/model_curve.dat"] = table(
+                ("temperature", "vref_sim", "vref_model"), temperature, level, level + MODEL_GAP)
+            result[f"enable/{folder}/settling.dat"] = transient(1e-6 * time, vref, en)
+            result[f"modestep/{folder}/modestep.dat"] = table(
+                ("time", "v(vref)", "v(en)", "v(mode)"), 1e-6 * step_time, step_vref, step_en, step_mode)
+            result[f"psrr/{folder}/psrr_curve.dat"] = table(
+                ("frequency", "rejection_db"), frequency, 80 - 10 * np.log10(frequency) - 5 * mode)
+            result[f"model/{folder}/noise_curve.dat"] = table(
+                ("frequency", "onoise_spectrum"), frequency, 50e-9 * (1 + mode) * np.sqrt(1 + 1e3 / frequency))
+    return result
+
+
 def main():
     for name, text in cases().items():
         (FOLDER / name).write_text(text)
+    for name, text in plot_cases().items():
+        path = PLOT_FOLDER / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 
 if __name__ == "__main__":
