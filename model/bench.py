@@ -4,6 +4,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -13,16 +14,18 @@ import roan_vref_model as model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
-sys.path.insert(0, str(ROOT / "measure"))
-from box_tc import box_tc  # noqa: E402
 
 # block sweeps every 5 C; the whole reference every 15 C
 BLOCK_TEMPS = [float(t) for t in range(-40, 126, 5)]
 TOP_TEMPS = [float(t) for t in range(-40, 126, 15)]
 # offset every third block temperature; input step sweeps, V
 OFFSET_STRIDE = 3
-OFFSET_COARSE = (-0.002, 0.002, 10e-6)
-OFFSET_FINE = (50e-6, 0.2e-6)
+OFFSET_COARSE = (-0.0005, 0.0005, 5e-6)
+OFFSET_FINE = (20e-6, 0.2e-6)
+# Without HSPICE compatibility (ngbehavior=hsa): with it, Newton needs gmin stepping at
+# most points of the offset sweeps, 21 s a crossing against 1 s, for the same crossing
+# within 0.2 uV at tt (-40 C, 1.62 V).
+OFFSET_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
 SUPPLIES = [1.62, 1.8, 1.98]
 # core bench: node voltage sweep, V
 CORE_SWEEP = (0.25, 1.0, 0.001)
@@ -49,9 +52,16 @@ def environment(name):
     return value
 
 
-def run_deck(name, circuit, control, may_fail=()):
+def run_deck(name, circuit, control, may_fail=(), start_up=None):
     """One ngspice run in the run folder; a failure is an error."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    env = None
+    if start_up:
+        # a start-up file of its own, in place of the one that signoff names
+        home = folder / f"{name}_home"
+        home.mkdir(exist_ok=True)
+        (home / ".spiceinit").write_text("\n".join(start_up) + "\n")
+        env = {**os.environ, "SPICE_USERINIT_DIR": str(home), "HOME": str(home)}
     deck = folder / f"{name}.sp"
     text = [f"* model {name}", f".include {environment('SIGNOFF_HEADER')}",
             f".include {environment('SIGNOFF_NETLIST')}", circuit, ".control",
@@ -61,7 +71,7 @@ def run_deck(name, circuit, control, may_fail=()):
         old.unlink()
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, env=env)
     errors = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines()
               if "error" in line.lower() and not any(measure in line for measure in may_fail)]
     if result.returncode != 0 or errors:
@@ -87,8 +97,10 @@ def read_table(path):
                 raise BenchError(f"{path.name}: unexpected line {line!r}")
     if header is None or not rows:
         raise BenchError(f"{path.name} holds no table")
+    if any(len(row) != len(header) for row in rows):
+        raise BenchError(f"{path.name}: ragged table")
     data = np.array(rows)
-    if data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+    if not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: ragged or non-finite table")
     return {name: data[:, index] for index, name in enumerate(header)}
 
@@ -219,40 +231,43 @@ def curvature_bench(core):
 
 def offset_bench(core, curvature, mode):
     """VA - VB at which P1 gives the core its own current: a coarse, then a fine sweep."""
-    control = []
-    for s, vdd in enumerate(SUPPLIES):
-        for index, temp in enumerate(BLOCK_TEMPS):
-            if index % OFFSET_STRIDE:
-                continue
-            low, high, step = OFFSET_COARSE
-            control += [f"option temp = {temp}", f"alter vdd dc = {vdd}", f"alter vmode dc = {mode * vdd}",
-                        f"alter va dc = {core['vbe1'][index]}", f"alter vcs dc = {curvature['cs'][s, index]}",
-                        f"dc vdiff {low} {high} {step}",
-                        # a failed measure keeps the 1 V it starts from; then the sweep runs down
-                        "let vd_coarse = 1", "meas dc vd_coarse when i(va)=0",
-                        "if vd_coarse > 0.5", "destroy all", f"dc vdiff {high} {low} {-step}",
-                        "let vd_coarse = 1", "meas dc vd_coarse when i(va)=0", "end",
-                        f"let fine_low = vd_coarse - {OFFSET_FINE[0]}", f"let fine_high = vd_coarse + {OFFSET_FINE[0]}",
-                        "set fine_low = $&fine_low", "set fine_high = $&fine_high", "destroy all",
-                        f"dc vdiff $fine_low $fine_high {OFFSET_FINE[1]}",
-                        "let vd_fine = 1", "meas dc vd_fine when i(va)=0", "set vd_fine = $&vd_fine", "destroy all",
-                        # one row a point
-                        "setplot new", "let vd = $vd_fine", f"let temperature = {temp}", f"let supply = {vdd}",
-                        f"wrdata offset{mode}.dat temperature supply vd", "destroy all"]
-    # the upward coarse sweep may miss; the downward one is then checked
-    folder = run_deck(f"offset{mode}", circuit("offset"), control, may_fail=["measure  vd_coarse "])
-    table = read_table(folder / f"offset{mode}.dat")
     temps = BLOCK_TEMPS[::OFFSET_STRIDE]
-    vd = np.zeros((len(SUPPLIES), len(temps)))
-    for s, vdd in enumerate(SUPPLIES):
-        for index, temp in enumerate(temps):
-            rows = (np.abs(table["supply"] - vdd) < 1e-6) & (np.abs(table["temperature"] - temp) < 1e-6)
-            if rows.sum() != 1:
-                raise BenchError(f"offset: no crossing at {temp:g} C, {vdd:g} V")
-            vd[s, index] = table["vd"][rows][0]
-            if abs(vd[s, index]) > OFFSET_COARSE[1]:
-                raise BenchError(f"offset: no crossing at {temp:g} C, {vdd:g} V")
-    return vd
+    points = [(s, vdd, index, temp) for s, vdd in enumerate(SUPPLIES) for index, temp in enumerate(temps)]
+    low, high, step = OFFSET_COARSE
+    control = []
+    for s, vdd, index, temp in points:
+        block = index * OFFSET_STRIDE
+        control += [
+            f"option temp = {temp}", f"alter vdd dc = {vdd}", f"alter vmode dc = {mode * vdd}",
+            f"alter va dc = {core['vbe1'][block]}", f"alter vcs dc = {curvature['cs'][s, block]}",
+            f"dc vdiff {low} {high} {step}",
+            # a failed measure keeps the 1 V it starts from; then the sweep runs down
+            "let vd_coarse = 1", "meas dc vd_coarse when i(va)=0",
+            "if vd_coarse > 0.5", "destroy all", f"dc vdiff {high} {low} {-step}",
+            "let vd_coarse = 1", "meas dc vd_coarse when i(va)=0", "end",
+            f"let fine_low = vd_coarse - {OFFSET_FINE[0]}", f"let fine_high = vd_coarse + {OFFSET_FINE[0]}",
+            "set fine_low = $&fine_low", "set fine_high = $&fine_high", "destroy all",
+            f"dc vdiff $fine_low $fine_high {OFFSET_FINE[1]}",
+            "let vd = 1", "meas dc vd when i(va)=0", "set vd = $&vd", "destroy all",
+            # one row a point
+            "setplot new", "let vd = $vd", f"let temperature = {temp}", f"let supply = {vdd}",
+            f"wrdata offset{mode}.dat temperature supply vd", "destroy all"]
+    folder = run_deck(f"offset{mode}", circuit("offset"), control, may_fail=["measure  vd_coarse "],
+                      start_up=OFFSET_SPICEINIT)
+    table = read_table(folder / f"offset{mode}.dat")
+    check_points(table, points)
+    return table["vd"].reshape(len(SUPPLIES), len(temps))
+
+
+def check_points(table, points):
+    """One row a point, in order, each with a crossing."""
+    if len(table["temperature"]) != len(points):
+        raise BenchError(f"offset: {len(table['temperature'])} rows for {len(points)} points")
+    for k, (s, vdd, index, temp) in enumerate(points):
+        if abs(table["temperature"][k] - temp) > 1e-6 or abs(table["supply"][k] - vdd) > 1e-6:
+            raise BenchError(f"offset: row {k} is not {temp:g} C, {vdd:g} V")
+        if "vd" in table and abs(table["vd"][k]) > OFFSET_COARSE[1]:
+            raise BenchError(f"offset: no crossing at {temp:g} C, {vdd:g} V")
 
 
 # WHOLE REFERENCE
@@ -266,9 +281,34 @@ def top_bench(vdd, mode):
                     "wrdata top.dat temperature vref", "destroy all"]
     folder = run_deck("top", circuit("top"), control)
     table = read_table(folder / "top.dat")
-    if not np.allclose(table["temperature"], TOP_TEMPS):
+    if len(table["temperature"]) != len(TOP_TEMPS) or not np.allclose(table["temperature"], TOP_TEMPS):
         raise BenchError("top: temperature points missing")
     return table["vref"]
+
+
+# NOISE ESTIMATE
+
+NOISE_FIGURES = ["noise_10_nv", "noise_1k_nv", "noise_100k_nv", "noise_lf_uv", "noise_wide_uv", "noise_res_share"]
+
+
+def noise_bench():
+    """The noise bench's deck on the same kit header and cells; its figures are estimates from .noise."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    body = "\n".join(lines[1:]).replace(".include cells/", f".include {ROOT}/cells/")
+    (folder / "noise.sp").write_text("\n".join([lines[0], f".include {environment('SIGNOFF_HEADER')}",
+                                                f".include {environment('SIGNOFF_NETLIST')}", body, ""]))
+    with open(folder / "noise.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    printed = {}
+    for line in (folder / "noise.log").read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            printed[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in NOISE_FIGURES if name not in printed]
+    if result.returncode != 0 or missing:
+        raise BenchError(f"noise run failed or printed no {', '.join(missing)}; see noise.log")
+    return {name: printed[name] for name in NOISE_FIGURES}
 
 
 # PARAMETERS
@@ -321,21 +361,21 @@ def main():
             file.write(f"{t:g} {s:.7f} {m:.7f}\n")
 
     # MODEL FIGURES
-    fine = np.arange(-40.0, 125.5, 1.0)
-    curve = [model.vref(p, t, vdd, mode) for t in fine]
     hot = model.operating_point(p, 125.0, vdd, mode)
     room = model.operating_point(p, 27.0, vdd, mode)
     figures = {
         "err_mv": float(np.max(np.abs(gap))),
         "model_vref_27_v": room["vref"],
-        "model_tc_ppm": box_tc(fine, np.array(curve)),
+        "model_tc_ppm": model.drift(p, vdd, mode),
         "model_i0_27_ua": room["i0"] * 1e6,
         "model_ln8_27": p.core("delta_vbe", 27.0) / model.thermal_voltage(27.0),
         "model_inl_125_na": hot["i_nl"] * 1e9,
         "model_vnl_125_mv": hot["i_nl"] * p.core("r4", 125.0) * 1e3,
         "model_line_mv_v": (model.vref(p, 27.0, 1.98, mode) - model.vref(p, 27.0, 1.62, mode)) / 0.36 * 1e3,
-        "sim_tc_ppm": box_tc(np.array(TOP_TEMPS), simulated),
+        "sim_tc_ppm": model.box_tc(np.array(TOP_TEMPS), simulated),
     }
+    for name, value in noise_bench().items():
+        figures[f"{name}_est"] = value
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")

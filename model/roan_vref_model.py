@@ -1,8 +1,13 @@
 """VREF of ROAN-VREF from the design's equations, with parameters from block simulations."""
 import json
 import math
+import pathlib
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure"))
+from box_tc import box_tc  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -146,7 +151,7 @@ def vref(p, temp_c, vdd, mode):
     return operating_point(p, temp_c, vdd, mode)["vref"]
 
 
-def box_drift(temp_c, values, low=-40.0, high=125.0):
-    """Box method: (max - min) / (mean (high - low)), ppm/C."""
-    values = np.asarray(values, float)
-    return (values.max() - values.min()) / (values.mean() * (high - low)) * 1e6
+def drift(p, vdd, mode, step=1.0):
+    """Box-method drift of the model's VREF over -40 to 125 C, ppm/C."""
+    temps = np.arange(-40.0, 125.0 + step / 2, step)
+    return box_tc(temps, np.array([vref(p, t, vdd, mode) for t in temps]))

@@ -1,6 +1,6 @@
 * model offset: the op-amp with its load, node A forced, the input step swept
 xcore 0 a b ta tb tc vref vrt s da x vref_core
-xbias vdda 0 vdda mode vg a b vref s cs x da enl mfh mfl vdda vref_bias
+xbias vdda 0 vdda mode vg a b vref s cs x da enl mfh mfl stn vref_bias
 xopamp vdda 0 vg x da mfh mfl vref_opamp
 vdd vdda 0 {vdd}
 vmode mode 0 {mode*vdd}
@@ -11,3 +11,7 @@ vdiff a b dc 0
 * curvature tail's node at its operating voltage
 vcs cs 0 dc 1.2
 vref vref 0 dc 0.6
+* Without the start-up: its latch flips in the sweeps, and its operating point
+* needs gmin stepping at most points. Its off switches leak into DA and X when
+* hot (at tt, 125 C, 1.8 V, low-power: -74 uV with it, -11 uV without).
+vstn stn 0 dc {vdd}
