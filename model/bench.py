@@ -230,33 +230,59 @@ def curvature_bench(core):
 # OP-AMP OFFSET
 
 def offset_bench(core, curvature, mode):
-    """VA - VB at which P1 gives the core its own current: a coarse, then a fine sweep."""
+    """VA - VB at which P1 gives the core its own current.
+
+    Both sweeps run down from the side where the bank is on, so the op-amp, which biases
+    its own tail from VG, is not met in its zero-current state. The coarse sweep can
+    cross zero more than once; the crossing with the op-amp's own sign nearest zero is
+    taken, and the fine sweep is centred on it."""
     temps = BLOCK_TEMPS[::OFFSET_STRIDE]
     points = [(s, vdd, index, temp) for s, vdd in enumerate(SUPPLIES) for index, temp in enumerate(temps)]
+
+    def setup(s, vdd, index):
+        block = index * OFFSET_STRIDE
+        return [f"option temp = {temps[index]}", f"alter vdd dc = {vdd}", f"alter vmode dc = {mode * vdd}",
+                f"alter va dc = {core['vbe1'][block]}", f"alter vcs dc = {curvature['cs'][s, block]}"]
+
     low, high, step = OFFSET_COARSE
     control = []
     for s, vdd, index, temp in points:
-        block = index * OFFSET_STRIDE
-        control += [
-            f"option temp = {temp}", f"alter vdd dc = {vdd}", f"alter vmode dc = {mode * vdd}",
-            f"alter va dc = {core['vbe1'][block]}", f"alter vcs dc = {curvature['cs'][s, block]}",
-            f"dc vdiff {low} {high} {step}",
-            # a failed measure keeps the 1 V it starts from; then the sweep runs down
-            "let vd_coarse = 1", "meas dc vd_coarse when i(va)=0",
-            "if vd_coarse > 0.5", "destroy all", f"dc vdiff {high} {low} {-step}",
-            "let vd_coarse = 1", "meas dc vd_coarse when i(va)=0", "end",
-            f"let fine_low = vd_coarse - {OFFSET_FINE[0]}", f"let fine_high = vd_coarse + {OFFSET_FINE[0]}",
-            "set fine_low = $&fine_low", "set fine_high = $&fine_high", "destroy all",
-            f"dc vdiff $fine_low $fine_high {OFFSET_FINE[1]}",
+        control += setup(s, vdd, index) + [
+            f"dc vdiff {high} {low} {-step}", "let ia = i(va)",
+            f"let temperature = ia*0 + {temp}", f"let supply = ia*0 + {vdd}",
+            f"wrdata offset{mode}_coarse.dat temperature supply ia", "destroy all"]
+    folder = run_deck(f"offset{mode}_coarse", circuit("offset"), control, start_up=OFFSET_SPICEINIT)
+    coarse = read_table(folder / f"offset{mode}_coarse.dat")
+    centres = [coarse_crossing(coarse, temp, vdd) for s, vdd, index, temp in points]
+
+    span, fine_step = OFFSET_FINE
+    control = []
+    for (s, vdd, index, temp), centre in zip(points, centres):
+        control += setup(s, vdd, index) + [
+            f"dc vdiff {centre + span} {centre - span} {-fine_step}",
             "let vd = 1", "meas dc vd when i(va)=0", "set vd = $&vd", "destroy all",
             # one row a point
             "setplot new", "let vd = $vd", f"let temperature = {temp}", f"let supply = {vdd}",
             f"wrdata offset{mode}.dat temperature supply vd", "destroy all"]
-    folder = run_deck(f"offset{mode}", circuit("offset"), control, may_fail=["measure  vd_coarse "],
-                      start_up=OFFSET_SPICEINIT)
+    folder = run_deck(f"offset{mode}", circuit("offset"), control, start_up=OFFSET_SPICEINIT)
     table = read_table(folder / f"offset{mode}.dat")
     check_points(table, points)
+    if np.max(np.abs(table["vd"] - np.array(centres))) > span:
+        raise BenchError("offset: a fine crossing left its window")
     return table["vd"].reshape(len(SUPPLIES), len(temps))
+
+
+def coarse_crossing(table, temp, vdd):
+    """Where P1's surplus rises through zero with VA - VB, nearest zero."""
+    rows = (np.abs(table["temperature"] - temp) < 1e-6) & (np.abs(table["supply"] - vdd) < 1e-6)
+    vd, surplus = table["v-sweep"][rows], table["ia"][rows]
+    order = np.argsort(vd)
+    vd, surplus = vd[order], surplus[order]
+    rising = np.nonzero((surplus[:-1] < 0) & (surplus[1:] >= 0))[0]
+    if len(rising) == 0:
+        raise BenchError(f"offset: no crossing at {temp:g} C, {vdd:g} V")
+    crossings = [vd[k] - surplus[k] * (vd[k + 1] - vd[k]) / (surplus[k + 1] - surplus[k]) for k in rising]
+    return min(crossings, key=abs)
 
 
 def check_points(table, points):

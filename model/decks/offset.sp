@@ -15,3 +15,5 @@ vref vref 0 dc 0.6
 * needs gmin stepping at most points. Its off switches leak into DA and X when
 * hot (at tt, 125 C, 1.8 V, low-power: -74 uV with it, -11 uV without).
 vstn stn 0 dc {vdd}
+* the bank on at the first point of each sweep
+.nodeset v(vg)=0.2
