@@ -23,6 +23,7 @@ clean:
 # after a signoff run: README table and plots
 doc:
 	python3 doc/results.py
+	python3 doc/datasheet.py
 	python3 doc/plots.py
 
 # outside the sign-off run: each block's shortest bench at the crossings

@@ -60,13 +60,14 @@ def temperature(spec, out):
     figure, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
     for axes, (mode, label) in zip(panels, MODES.items()):
         for corner, colour in COLOURS.items():
-            sweep, vref = table(spec / f"tempco/{corner}_mode_{mode}_vdd_1.8/tempco.dat", "temperature", "vref")
+            # the model bench's own transistor run, at the corner's supply
+            sweep, vref, model = table(spec / f"model/{corner}_mode_{mode}/model_curve.dat",
+                                       "temperature", "vref_sim", "vref_model")
             axes.plot(sweep, vref * 1e3, ".", color=colour, label=corner)
-            sweep, model = table(spec / f"model/{corner}_mode_{mode}/model_curve.dat", "temperature", "vref_model")
             axes.plot(sweep, model * 1e3, "-", color=colour)
         finish(axes, "temperature (C)", "VREF (mV)" if mode == 0 else "", f"{label} mode")
     panels[0].legend()
-    figure.suptitle("1.8 V, extracted core (dots) and model (lines)")
+    figure.suptitle("each corner's supply, extracted core (dots) and model (lines)")
     save(figure, out, "vref_temperature.png")
 
 

@@ -36,6 +36,7 @@ ROWS = [
     ("opamp_offset", "op-amp systematic offset X - DA"),
     ("tail_headroom", "op-amp tail source-drain voltage"),
     ("model_fit", "model against transistors"),
+    ("model_drift", "box-method drift of the model"),
 ]
 
 

@@ -38,6 +38,8 @@ MODE adds, by drain switches, a fast tail leg (0.4 to 2.2 uA) with fast load leg
 
 The core is drawn by `layout/vref_core.py` (klayout.db), which reads every size from `cells/vref_core.spice`: a 5 by 5 array of the kit's pnp with Q1 at the centre, the eight Q2 units around it and sixteen dummies on the ring; the input pair as 48 fingers in ABBA order with two dummy fingers at each end in its own well; R1, R2A, R2B and R4 as 148 interleaved strips with a dummy strip at each end; the two divider MIMs. Each resistor is drawn as strips in series, and the schematic lists the same strips (written by `cells/core_strips.py`), because every strip carries its own head resistance. `make layout` writes `build/gds/vref_core.gds`; no GDS is committed. The layout passes the kit's KLayout deck and Magic's DRC with no error and matches its schematic in netgen, and every bench simulates its extracted netlist (Magic, capacitance), while the other four blocks stay schematic with estimated wire loads.
 
+A Python model (`model/roan_vref_model.py`) gives VREF against temperature, supply, corner and mode from the same equations: I0 from VBE1, delta VBE, R1 and R2 with the op-amp's offset moving node A through the pnps' own law, I_NL from the curvature pair's subthreshold law with its own n, offset and tail, and VREF = R4 (k3 I0 + I_NL). Its parameters come from block simulations at each corner, made by the command bench `model` (`model/bench.py`) through signoff's kit header and netlists: vref_core alone for VBE1, delta VBE and the resistors, vref_bias with vref_curv for the mirror and tail ratios and the curvature law, and the op-amp with node A forced for its offset in each mode at three supplies. The same bench simulates the whole reference from EN at twelve temperatures and prints the largest gap (row model_fit), and runs the noise bench (`benches/noise.sp`), whose `.noise` run at the settled operating point gives the output noise estimate. The datasheet, `doc/datasheet.md`, gathers every figure with its limit, margin, source and run.
+
 ![VREF over temperature](doc/vref_temperature.png) ![enable at tt](doc/enable_tt.png)
 
 ![vref_core layout](doc/vref_core_layout.png)
@@ -76,11 +78,11 @@ All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` tha
 | model against transistors | <= 1 mV | - | - | - | - | open, not built |
 <!-- end of results -->
 
-Rows marked open are listed in `signoff/pending` with their best figure and reason; the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. The planted faults that remove the start-up pull-up and the Miller capacitor's supply companion are caught.
+Rows marked open are listed in `signoff/pending` with their best figure and reason; the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. Three planted circuit faults are caught: the start-up pull-up removed (supply_vref), the Miller capacitor's supply companion removed (psrr_10k), and the curvature tail drawn ten times too wide, which fails the model's own drift (model_drift) as well as the transistors'.
 
-The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same run gave SIGNOFF PASS there, with I0 = 1.0628 uA and an area of 22805 um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
+The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
 
-Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us), the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it), and supply rejection in fast mode at ss_cold (5.8 dB against the project's 6 dB at its worst frequency). The Python model, its noise estimate, the datasheet and the curvature fault are not built yet and stand in `signoff/pending` too.
+Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us), the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it), and supply rejection in fast mode at ss_cold (5.8 dB against the project's 6 dB at its worst frequency). Each has at least three attempts recorded in Design failures.
 
 Outside CI, `make crossings` runs the shortest bench of each block at twelve crossings (skewed process at both temperature and supply ends, slow and hot at low supply, fast and cold at high supply, and the passives against the transistors) and writes the note Crossings in `doc/`, failures too.
 
@@ -93,4 +95,4 @@ make sim        # the main job: the drawn core, then the enable bench at tt thro
 bash .ci/run    # installs what the tests use (pytest, numpy, matplotlib, and the klayout module where missing), then runs make test
 ```
 
-`make test` runs the pytest suite of the measurement scripts and of the generated strip netlist, draws the core, then runs `signoff run` whole on each configuration in `signoff/`. `make doc` needs matplotlib. The project needs signoff, the sign-off command of this workplace, which judges the benches against the locked limits in `signoff/roan_vref.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs the pytest suite (the measurement scripts, the model, the records and plot scripts, the generated strip netlist), draws the core, then runs `signoff run` whole on each configuration in `signoff/`. After it, `make doc` writes the README's table, the datasheet's tables and the plots from that run; it needs matplotlib. The project needs signoff, the sign-off command of this workplace, which judges the benches against the locked limits in `signoff/roan_vref.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.

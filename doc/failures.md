@@ -176,3 +176,16 @@ Result with `signoff sim` at tt, ss_cold and ff_hot: settle_lp 28.5, 39.1 and 23
 - Failed: from the EN edge in fast mode at this crossing the start-up released at 3.5 us with VREF at 0.64 V, the loop then pulled the bank down past the pnps' conduction, and the reference stayed at VREF = 0.12 to 0.13 V with node A at 0.23 to 0.26 V until the end of the 120 us run (enable bench of `make crossings`, probed). The same crossing starts from a supply ramp and from the dip, and low-power mode starts there.
 - Cause: the bank then carries about a fifth of I0, inside the dead zone where R2 takes all the current and the op-amp sees no error, but above the dead-core detector's trip, so the latch stays released. The detector guards only the zero-current state.
 - Not mended. A restart on the comparator's output held for several microseconds (A far below the replica) is the next step; an earlier timer of that kind broke the AC operating point of the loop and supply benches, which now start from every inner node of the settled transient. Listed in signoff/pending.
+
+## Op-amp offset for the model (model bench, every corner, both modes)
+- Failed: the first offset bench closed the op-amp's loop with a bench servo on node B and took one operating point per temperature. Newton often ended on a false state (VA - VB of 0.1 to 0.3 V with the amplifier saturated, or no solution at all), and with the start-up in the bench it took minutes a point.
+- Cause: the op-amp biases its own tail from VG, so it has a zero-current state, and the start-up's latch flips when the bank goes off; a fresh operating point can land on either.
+- Fix: no servo. Node A is forced at the core's balanced VBE1, VA - VB is swept down from the side where the bank is on, the crossing where P1 gives the core its own current is taken (the one with the op-amp's own sign nearest zero), and a fine sweep of 0.2 uV steps is centred on it. The start-up is left out. Its off switches leak into DA and X when hot: at tt, 125 C, 1.8 V in low-power mode the offset is -74 uV with it and -11 uV without, which is about 0.37 mV of VREF and most of the model's gap (0.44 mV) in low-power mode at 125 C.
+
+## Offset sweeps under HSPICE compatibility (model bench)
+- Failed: under signoff's start-up file (`ngbehavior=hsa`), Newton needed gmin stepping at most points of the offset sweeps: 21 s a crossing against 1 s, and the model bench ran past 10 minutes.
+- Fix: the offset decks run with their own start-up file (one thread, no model check, ten digits) without hsa; the crossing at tt, -40 C, 1.62 V agrees within 0.2 uV. The other decks of the model bench keep signoff's start-up file.
+
+## Curvature law over the whole pair (model bench, vref_curv)
+- Failed: one slope factor n fitted where both halves of the pair carry 1 % of the tail gave n = 1.9 to 2.2 with the law off by several nA at the ends; the pair is in moderate inversion at -40 C (local n from 2.0 to 2.4 over the sweep, 1.5 to 1.9 at 125 C).
+- Fix: n and the pair's offset are fitted within 20 mV of the pair's own operating gate voltage at each temperature, so the law holds where the reference runs.

@@ -1,0 +1,119 @@
+# ROAN-VREF datasheet
+
+ROAN-VREF is a 0.6 V curvature-compensated bandgap reference, a hard macro on SKY130 for a duty-cycled image-sensor SoC. A current-mode bandgap core with a 1:8 pnp pair sets a current I0 = VT ln8 / R1 + VBE1 / R2; a bank of PMOS mirrors drives 3 I0 into the output resistor R4, and a subthreshold PMOS pair adds a curvature current I_NL into the same node, so VREF = R4 (3 I0 + I_NL). Two pins select power-down, a low-power mode that holds the reference while the sensor integrates, and a fast mode that wakes it for each readout burst. The core currents do not change with mode; only the op-amp's bias does.
+
+Every figure in this sheet is untrimmed: no device, resistor or current is adjusted after manufacture, and every sample of the mismatch runs is the bare circuit. A production trim of the curvature current is planned for a later release and is not in this one.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDDA | supply | 1.62 to 1.98 V |
+| VSSA | ground | substrate and the pnp collectors |
+| EN | input, CMOS | 1 runs the reference; 0 is power-down: the bank's gate VG is pulled to VDDA, the op-amp's X and DA are clamped, VREF is pulled to VSSA |
+| MODE | input, CMOS | 1 fast, 0 low-power; may change while EN is 1 |
+| VREF | output | 0.6 V from about 190 kOhm (R4), for gates and a 1 pF load |
+
+## Operating conditions
+
+| condition | range | note |
+|---|---|---|
+| supply VDDA | 1.62 to 1.98 V | rows at 1.8 V (tt), 1.62 V (ss_cold) and 1.98 V (ff_hot); temperature coefficient at 1.8 V |
+| temperature | -40 to 125 C | |
+| load on VREF | 1 pF | every bench; VREF has no drive for a resistive load |
+| EN, MODE | 0 or VDDA | driven through 1 kOhm with 2 ns edges in the benches |
+| process | SKY130, sky130A models | corners tt, ss with high R and C, ff with low R and C |
+
+## Modes and power-down
+
+| EN | MODE | state | supply current at tt, 27 C | settling from EN to 0.2 % | note |
+|---|---|---|---|---|---|
+| 0 | any | power-down | see ipd below (stretch row, 20 nA) | - | start-up latch preset, VREF at VSSA |
+| 1 | 0 | low-power | see idd_lp below (8 uA limit) | see settle_lp (40 us limit) | op-amp tail 0.4 uA, 1.2 MOhm nulling resistor, filter on the P3 gates |
+| 1 | 1 | fast | see idd_fast below (40 uA limit) | see settle_fast (4 us limit, open) | tail 2.2 uA with fast load and MPD legs |
+
+A MODE change while EN is high does not restart the reference: the start-up latch stays released. VREF still steps at the switch (row modestep_glitch, open) and recovers within the settling figures below. A supply dip to 0.9 V with EN tied to VDDA restarts it through the dead-core detector (rows supplydip_vref and supplydip_recover).
+
+## Results at each corner
+
+The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree, and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
+
+<!-- results: made by doc/datasheet.py -->
+<!-- end of results -->
+
+## Model
+
+`model/roan_vref_model.py` gives VREF against temperature, supply, corner and mode from the design's equations:
+
+- I0 = VT ln8 / R1 + VBE1 / R2 at the core's balanced point, with the op-amp's offset VA - VB moving node A through Q1's and Q2's own exponential law;
+- I_NL = I_tail / (1 + exp((0.6 VA - beta VREF - V_os) / (n VT))), with I_tail = kc I0;
+- VREF = R4 (k3 I0 + I_NL).
+
+Its parameters come from block simulations at each corner by the command bench `model` (`model/bench.py`), never from the whole reference's curve: vref_core alone at forced, equal node voltages gives VBE1 and delta VBE at their balanced currents, R1, R2, R4 and the tap ratios; vref_bias with vref_curv, the bank's gate set where P1 gives I0, gives the mirror ratios k2 and k3, the tail ratio kc and n and V_os of the curvature pair about its own operating gate voltage; vref_core, vref_bias and vref_opamp with node A forced give the op-amp's offset VA - VB in each mode at 1.62, 1.8 and 1.98 V. Each parameter is a polynomial in temperature. The same bench then simulates the whole reference from EN at twelve temperatures from -40 to 125 C at the corner's supply in the row's mode and prints err_mv, the largest gap between the model and those transistors (row model_fit, 1 mV).
+
+The op-amp's offset bench leaves the start-up out: with it the latch flips in the sweeps. Its off switches leak into DA and X when hot, which the model does not see: at tt, 125 C, 1.8 V in low-power mode the offset is -74 uV with the start-up and -11 uV without, about 0.37 mV of VREF, the most of the model's gap in low-power mode at 125 C.
+
+<!-- model: made by doc/datasheet.py -->
+<!-- end of model -->
+
+## Output noise, estimate from .noise
+
+The noise bench (`benches/noise.sp`, run by the model bench at each corner and mode) settles the whole reference from EN, takes the operating point from the settled state and runs `.noise` at VREF from 0.1 Hz to 100 kHz, 20 points a decade, with ngspice's default solver. ngspice's devices are silent in transient, so these are small-signal estimates at the running operating point, not measurements of a switching circuit. The integrated figures integrate the bench's own spectrum. The poly resistors' share is the part of the 10 Hz to 100 kHz noise power that the res_high_po elements give in the per-device summary; the row noise_resistors holds it above 0.05, so a resistor model without noise would fail.
+
+<!-- noise: made by doc/datasheet.py -->
+<!-- end of noise -->
+
+The low-frequency noise is flicker noise of Q1 and of the op-amp's load NMOS (the fast load legs in fast mode); above about 10 Hz the core resistors and the load share it. The core's gain from the op-amp's input to VREF (3 R4 / (0.4 R1), about 12) sets the level.
+
+## Area
+
+The drawn core's area is signoff's figure for `build/gds/vref_core.gds` in the same CI run. The other four blocks are not drawn; their area is an estimate: each device's own area with its spacing (MOS (W + 0.6) (L + 1.0) um2, res_high_po strip 2.09 um by L + 4.3 um, MIM (W + 1) (L + 1) um2, pnp 11.6 um square), times 2 for wiring, wells and guard rings.
+
+<!-- area: made by doc/datasheet.py -->
+<!-- end of area -->
+
+## Curves
+
+VREF against temperature at each corner from the model bench's own transistor run (points, extracted core, each corner's supply) with the model's curve over it (lines):
+
+![VREF against temperature](vref_temperature.png)
+
+Settling from EN in both modes at each corner (extracted core):
+
+![EN at tt](enable_tt.png) ![EN at ss_cold](enable_ss_cold.png) ![EN at ff_hot](enable_ff_hot.png)
+
+A MODE switch each way (extracted core):
+
+![MODE switch](modestep.png)
+
+Supply rejection against frequency in both modes (extracted core):
+
+![supply rejection](psrr.png)
+
+Output noise density, estimate from .noise:
+
+![noise](noise.png)
+
+The drawn core (`make layout-png`):
+
+![vref_core layout](vref_core_layout.png)
+
+## Longer records
+
+Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`):
+
+| record | command | result |
+|---|---|---|
+| mismatch, 300 samples, tt, 27 C, low-power | `make mismatch-300` | sigma/mean 1.696 % (limit 2 %), VREF 0.5701 to 0.6275 V; the first 30 samples give CI's 1.787 % |
+| VREF against supply, 1.62 to 1.98 V, each corner and mode | `make supply-sweep` | line regulation -0.016 to +0.40 mV/V; the run at ff_hot exits 1 because its low-power supply current (8.43 uA at 1.98 V, 125 C) is above the 8 uA that the specification states at tt and 27 C only |
+| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | three listed misses: a half-on state from EN in fast mode at fs, -40 C, 1.98 V; the op-amp tail at 0.085 V at sf, -40 C, 1.62 V; low-power settling of 45.3 us at ff with high R and C, 125 C |
+
+## Not characterised
+
+- Noise of the switching circuit: ngspice has no periodic noise analysis, so the noise above is the small-signal estimate at the settled operating point, in each mode, not during a MODE or EN transition.
+- Mismatch at other corners, at -40 and 125 C for the spread (the start samples there are checked for a running reference, not for sigma), and in fast mode for the spread.
+- The four blocks other than the core are not drawn: their wiring is estimated, and their layout parasitics, matching and area are not known.
+- Loads other than 1 pF, resistive loads on VREF, and the settling into a sampled (switched-capacitor) load.
+- Supply ramps other than the start-up bench's, supply steps other than the 0.9 V dip, and ripple above 10 MHz.
+- Temperature outside -40 to 125 C, ageing, ESD and latch-up, and package stress on the pnps and resistors.
+- The trim of the curvature current (a later release).
