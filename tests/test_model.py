@@ -116,12 +116,12 @@ def test_parameters_round_trip(tmp_path):
 
 
 def test_table_reads_repeated_headers():
-    table = bench.read_table(CASES / "model_table.dat")
+    table = bench.read_table(CASES / "model" / "table.dat")
     assert list(table["temperature"]) == [-40.0, -40.0, 27.0]
     assert table["vref"][2] == pytest.approx(0.6011)
 
 
-@pytest.mark.parametrize("name", ["model_table_garbled.dat", "model_table_ragged.dat", "empty.dat", "missing.dat"])
+@pytest.mark.parametrize("name", ["model/table_garbled.dat", "model/table_ragged.dat", "empty.dat", "model/missing.dat"])
 def test_table_refuses_bad_input(name):
     with pytest.raises(bench.BenchError):
         bench.read_table(CASES / name)
