@@ -52,7 +52,7 @@ def environment(name):
     return value
 
 
-def run_deck(name, circuit, control, may_fail=(), start_up=None):
+def run_deck(name, circuit, control, start_up=None):
     """One ngspice run in the run folder; a failure is an error."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     env = None
@@ -73,7 +73,7 @@ def run_deck(name, circuit, control, may_fail=(), start_up=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=env)
     errors = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines()
-              if "error" in line.lower() and not any(measure in line for measure in may_fail)]
+              if "error" in line.lower()]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name}.sp: {errors[0] if errors else result.returncode}")
     return folder
@@ -101,7 +101,7 @@ def read_table(path):
         raise BenchError(f"{path.name}: ragged table")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: ragged or non-finite table")
+        raise BenchError(f"{path.name}: non-finite values")
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
