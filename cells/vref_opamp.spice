@@ -29,6 +29,6 @@ xrz VG ZF VSSA sky130_fd_pr__res_high_po w=0.69 l=255                 $ 120k nul
 xrzl ZF Z VSSA sky130_fd_pr__res_high_po w=0.69 l=2532               $ +1.2M low power: less supply current through Cc, zero near DA pole
 xszl ZF MFH Z VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58     $ shorts it in fast mode, no DC across
 xcc Z X sky130_fd_pr__cap_mim_m3_1 w=22 l=22                          $ Cc, 1 pF
-xccp VDDA DA sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5                 $ Cc's supply current at X, tuned at 10 kHz
+xccp VDDA DA sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ Cc's size: cancels Cc's supply current at X
 
 .ends vref_opamp

@@ -176,3 +176,18 @@ Result with `signoff sim` at tt, ss_cold and ff_hot: settle_lp 28.5, 39.1 and 23
 - Failed: from the EN edge in fast mode at this crossing the start-up released at 3.5 us with VREF at 0.64 V, the loop then pulled the bank down past the pnps' conduction, and the reference stayed at VREF = 0.12 to 0.13 V with node A at 0.23 to 0.26 V until the end of the 120 us run (enable bench of `make crossings`, probed). The same crossing starts from a supply ramp and from the dip, and low-power mode starts there.
 - Cause: the bank then carries about a fifth of I0, inside the dead zone where R2 takes all the current and the op-amp sees no error, but above the dead-core detector's trip, so the latch stays released. The detector guards only the zero-current state.
 - Not mended. A restart on the comparator's output held for several microseconds (A far below the replica) is the next step; an earlier timer of that kind broke the AC operating point of the loop and supply benches, which now start from every inner node of the settled transient. Listed in signoff/pending.
+
+## Fast-mode supply rejection at ss_cold (op-amp, ss_cold, fast mode, psrr)
+- Failed: psrr_min 5.8 dB at ss_cold in fast mode against 6 dB (9.3 dB at tt, 8.9 dB at ff_hot; low-power 11.1 to 16.6 dB), `signoff sim ... psrr` at each corner.
+- Cause: the minimum is a peak at 1.0 MHz, above the fast crossover (361 kHz at ss_cold). A probed copy of the ss_cold run gives, per volt of ripple at 1 MHz, 0.38 V on DA, 0.20 V on X, 0.27 V across the bank's source-gate and 0.51 V on VREF. The companion capacitor on DA (W 22.5) was tuned for the low-power rejection at 10 kHz, where Cc sits behind 1.32 MOhm; in fast mode Cc sits behind 120k only. Our reading is that the companion's excess current into DA then moves VG away from VDDA near 1 MHz; the scan below bears it out.
+- Tried first, scratch copies of the ss_cold run (psrr_min, fast mode): the fast nulling resistor at 80k, 90k, 100k, 110k, 120k, 150k, 180k, 200k and 240k gave 5.9, 7.1, 7.6, 7.1, 5.8, 0.9, -3.4, -5.7 and -9.6 dB. Larger is worse at ss_cold, and 100k would cost margin at ff_hot (80k to 120k had added 2.3 degrees there), so the resistor stays. The companion at W 20, 21, 21.5, 21.75, 22, 23.5 and 25 gave 11.1, 10.0, 8.7, 8.0, 7.3, 3.1 and -0.2 dB, but it sets the low-power 10 kHz rejection: 29.1 dB at ss_cold at W 21 (row 30 dB), 33.7 at W 21.75, 36.1 at W 22.
+
+One attempt, with `signoff sim`:
+
+| attempt | change | psrr_min fast (ss_cold / tt / ff_hot) | psrr_min low-power | psrr_10k low-power | kept |
+|---|---|---|---|---|---|
+| landed | companion W 22.5 | 5.8 / 9.3 / 8.9 dB | 11.1 / 13.9 / 16.6 dB | 42.7 / 50.8 / 57.3 dB | |
+| 1 | companion W 22, Cc's size | 7.3 / 10.4 / 9.4 dB | 12.1 / 15.2 / 17.9 dB | 36.1 / 40.9 / 41.7 dB | yes |
+
+The fast minimum is now at 1.12 MHz at ss_cold and tt and 0.79 MHz at ff_hot; the low-power one at 158 kHz. A smaller companion unloads DA, so the margins rose a little. Loop bench (landed, then W 22): fast margin 56.1 to 56.6 degrees at ss_cold, 51.6 to 52.1 at ff_hot, 56.6 to 57.1 at tt; low-power 64.6 to 65.3, 54.6 to 55.2 and 59.9 to 60.5 degrees; crossovers unchanged (361, 251 and 285 kHz fast); X - DA (-1.9 to +1.9 mV) and tail headroom (0.114 V fast at ss_cold) unchanged. Enable bench with W 22: settle_lp 27.7 us at ss_cold (27.7 landed), 24.2 at tt, 18.6 at ff_hot; settle_fast 10.9 (10.9 landed), 7.2 and 6.3 us. Modestep at tt: glitch 97.9 mV (100.4 landed), mode_rise_settle 4.29 us (4.29). The psrr bench at the twelve crossings of crossings/roan_vref_crossings.toml with W 22: psrr_10k 36.0 to 41.4 dB (low-power), psrr_min 8.6 to 11.0 dB fast (7.5 dB at worst before, doc/crossings.md) and 13.0 to 17.8 dB low-power.
+- Fix: the companion at W 22, the size of Cc. psrr_min holds in both modes at tt, ss_cold and ff_hot with 1.3 dB to spare at ss_cold in fast mode; the low-power 10 kHz rejection keeps 6 dB above its row.
