@@ -135,6 +135,10 @@ def test_missing_input_fails(tmp_path, missing):
     assert "is missing" in text
 
 
+def drop_lines(path, unwanted):
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if unwanted not in line))
+
+
 def test_garbled_values_fail(tmp_path):
     records = make_records(tmp_path / "records", mismatch="mismatch_values_garbled.csv")
     status, text = run_write(tmp_path, records)
@@ -144,9 +148,8 @@ def test_garbled_values_fail(tmp_path):
 
 def test_missing_sample_fails_with_its_log(tmp_path):
     records = make_records(tmp_path / "records")
-    values = records / "mismatch-300/signoff/spec/values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if "mismatch_vref_samples,tt mode=0.0 temp=27.0 sample 2," not in line))
+    drop_lines(records / "mismatch-300/signoff/spec/values.csv",
+               "mismatch_vref_samples,tt mode=0.0 temp=27.0 sample 2,")
     log = records / "mismatch-300/signoff/spec/mismatch/tt_mode_0.0_temp_27.0_sample_2/run.log"
     log.write_text("Error: no convergence in transient\n")
     status, text = run_write(tmp_path, records)
@@ -177,9 +180,7 @@ def test_missed_row_is_written_not_failed(tmp_path):
 
 def test_missing_supply_end_point_fails(tmp_path):
     records = make_records(tmp_path / "records")
-    values = records / "supply-sweep/ff_hot/signoff/spec/values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("supply_vref,ff_hot mode=0 vdd=1.98,")))
+    drop_lines(records / "supply-sweep/ff_hot/signoff/spec/values.csv", "supply_vref,ff_hot mode=0 vdd=1.98,")
     status, text = run_write(tmp_path, records)
     assert status == 1
     assert ("| ff_hot | low-power | 0.6000000 | FAILED: missing | FAILED: missing end point | FAILED: missing "

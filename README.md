@@ -82,7 +82,7 @@ Rows marked open are listed in `signoff/pending` with their best figure and reas
 
 The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
 
-Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us), the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it), and supply rejection in fast mode at ss_cold (5.8 dB against the project's 6 dB at its worst frequency). Each has at least three attempts recorded in Design failures.
+Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us; six attempts recorded in Design failures) and the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it; four attempts recorded).
 
 Outside CI, `make crossings` runs the shortest bench of each block at twelve crossings (skewed process at both temperature and supply ends, slow and hot at low supply, fast and cold at high supply, and the passives against the transistors) and writes the note Crossings in `doc/`, failures too.
 

@@ -63,7 +63,7 @@ The noise bench (`benches/noise.sp`, run by the model bench at each corner and m
 <!-- noise: made by doc/datasheet.py -->
 <!-- end of noise -->
 
-The low-frequency noise is flicker noise of Q1 and of the op-amp's load NMOS (the fast load legs in fast mode); above about 10 Hz the core resistors and the load share it. The core's gain from the op-amp's input to VREF (3 R4 / (0.4 R1), about 12) sets the level.
+In the per-device summary of the noise runs at tt, the noise from 0.1 to 10 Hz is flicker noise of Q1 and of the op-amp's load NMOS (the fast load legs in fast mode); from 10 Hz to 100 kHz the core resistors and the load share it. The core's gain from the op-amp's input to VREF (3 R4 / (0.4 R1), about 12) sets the level.
 
 ## Area
 
@@ -100,7 +100,7 @@ The drawn core (`make layout-png`):
 
 ## Longer records
 
-Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`):
+Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). Both were made before the op-amp's supply companion went from W 22.5 to W 22, a capacitor that moves no DC figure; the supply-rejection bench was run again at the twelve crossings after that change (Design failures, "Fast-mode supply rejection at ss_cold": psrr_10k 36.0 to 41.4 dB, psrr_min 8.6 to 11.0 dB fast and 13.0 to 17.8 dB low-power).
 
 | record | command | result |
 |---|---|---|
