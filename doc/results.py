@@ -103,6 +103,8 @@ def main():
         sources = sorted({"extracted core" if record["netlist"] == "schematic" and drawn else record["netlist"]
                           for record in records}) or ["-"]
         source = " and ".join(sources)
+        # the model bench's rows: its own figures, or the model against the transistors
+        source = {"model_fit": "model and extracted core", "model_drift": "model"}.get(name, source)
         lines.append(f"| {label} | {bound(spec)} | {pick(0)} | {pick(1)} | {worst} | {source} | {status} |")
     lines.append(END)
     readme = ROOT / "README.md"

@@ -34,7 +34,7 @@ I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of th
 
 The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank at 1.1 to 2.4 times I0. While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low or a dead-core detector (a copy of the bank at an eighth of I0 against a quarter of the start-up's own bias) put it back to start, so the reference restarts after a supply dip with EN tied to VDDA.
 
-MODE adds, by drain switches, a fast tail leg (0.4 to 2.2 uA) with fast load legs, and a fast MPD leg with fast second-stage legs, all at the load's and MPD's densities, so X stays at DA (within 2 mV) and VREF moves by under 0.3 mV with MODE once settled. In low-power mode a 1.2 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 55 kHz crossover; in fast mode switches whose two ends sit at one DC voltage bypass both. The legs still switch at once, so VREF steps by 72 to 138 mV at a MODE switch and recovers in 4 to 17 us; that row is open.
+MODE adds, by drain switches, a fast tail leg (0.4 to 2.2 uA) with fast load legs, and a fast MPD leg with fast second-stage legs, all at the load's and MPD's densities, so X stays at DA (within 2 mV) and VREF moves by under 0.3 mV with MODE once settled. In low-power mode a 1.2 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 55 kHz crossover; in fast mode switches whose two ends sit at one DC voltage bypass both. The legs still switch at once, so VREF steps by 70 to 134 mV at a MODE switch and recovers in 4 to 17 us; that row is open.
 
 The core is drawn by `layout/vref_core.py` (klayout.db), which reads every size from `cells/vref_core.spice`: a 5 by 5 array of the kit's pnp with Q1 at the centre, the eight Q2 units around it and sixteen dummies on the ring; the input pair as 48 fingers in ABBA order with two dummy fingers at each end in its own well; R1, R2A, R2B and R4 as 148 interleaved strips with a dummy strip at each end; the two divider MIMs. Each resistor is drawn as strips in series, and the schematic lists the same strips (written by `cells/core_strips.py`), because every strip carries its own head resistance. `make layout` writes `build/gds/vref_core.gds`; no GDS is committed. The layout passes the kit's KLayout deck and Magic's DRC with no error and matches its schematic in netgen, and every bench simulates its extracted netlist (Magic, capacitance), while the other four blocks stay schematic with estimated wire loads.
 
@@ -46,43 +46,44 @@ A Python model (`model/roan_vref_model.py`) gives VREF against temperature, supp
 
 ## Results
 
-All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree (11 min 40 s of wall time on 8 cores for the whole CI script). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table and the plots are made by `make doc` (`doc/results.py` and `doc/plots.py`) from that run's spec folder.
+All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree at commit 58bc8a3, the tree before the documents were written from it (21 min 3 s of wall time on 8 cores for the whole CI script, 10 min 40 s of it for the planted faults). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table, the datasheet's tables and the plots are made by `make doc` (`doc/results.py`, `doc/datasheet.py` and `doc/plots.py`) from that run's spec folder. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at each corner with its margin, the model's parameters, the noise estimate and the area.
 
 <!-- results: made by doc/results.py -->
 | figure | limit | tt low-power | tt fast | worst over corners | source | status |
 |---|---|---|---|---|---|---|
 | settled VREF | >= 0.594 and <= 0.606 V | 0.6009 | 0.6009 | 0.6009 | extracted core | met |
-| box-method TC | <= 20 ppm/C | 9.554 | 9.279 | 9.554 | extracted core | met |
-| box-method TC, every corner | <= 40 ppm/C | 9.554 | 9.279 | 10.25 | extracted core | met |
-| box-method TC, stretch | <= 12 ppm/C | 9.554 | 9.279 | 9.554 | extracted core | stretch, met |
+| box-method TC | <= 20 ppm/C | 9.546 | 9.279 | 9.546 | extracted core | met |
+| box-method TC, every corner | <= 40 ppm/C | 9.546 | 9.279 | 10.22 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 9.546 | 9.279 | 9.546 | extracted core | stretch, met |
 | mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | - | - | 0.01787 | extracted core | met |
-| settling from EN, fast | <= 4 us | - | 7.269 | 10.89 | extracted core | open |
-| settling from EN, low-power | <= 40 us | 24.14 | - | 27.73 | extracted core | met |
-| start-up from a supply ramp | <= 40 us | 19.42 | 6.963 | 22.43 | extracted core | met |
-| loop phase margin | >= 50 deg | 59.89 | 56.6 | 51.57 | extracted core | met |
-| supply rejection at 10 kHz | >= 30 dB | 50.81 | - | 42.72 | extracted core | met |
-| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 13.93 | 9.31 | 5.817 | extracted core | open |
-| supply current, low-power | <= 8 uA | 7.401 | - | 7.401 | extracted core | met |
+| settling from EN, fast | <= 4 us | - | 7.248 | 10.89 | extracted core | open |
+| settling from EN, low-power | <= 40 us | 24.23 | - | 27.66 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 19.58 | 6.957 | 22.16 | extracted core | met |
+| loop phase margin | >= 50 deg | 60.51 | 57.11 | 52.09 | extracted core | met |
+| supply rejection at 10 kHz | >= 30 dB | 40.87 | - | 36.07 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 15.18 | 10.39 | 7.275 | extracted core | met |
+| supply current, low-power | <= 8 uA | 7.4 | - | 7.4 | extracted core | met |
 | supply current, fast | <= 40 uA | - | 12.01 | 12.01 | extracted core | met |
 | power-down current, stretch | <= 20 nA | 1.07 | - | 12.5 | extracted core | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 100.4 | 100.4 | 137.6 | extracted core | open |
-| lowest VREF through MODE switches | >= 0.588 V | 0.5005 | 0.5005 | 0.4649 | extracted core | open |
-| highest VREF through MODE switches | <= 0.612 V | 0.6513 | 0.6513 | 0.6536 | extracted core | open |
-| settling after MODE rises | <= 4 us | 4.285 | 4.285 | 5.126 | extracted core | open |
-| settling after MODE falls | <= 40 us | 12.9 | 12.9 | 16.65 | extracted core | met |
-| settling after 1 us of EN low | <= 40 us | 22.31 | 3.796 | 22.31 | extracted core | met |
-| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.13 | 4.166 | 20.13 | extracted core | met |
+| VREF step at a MODE switch | <= 6 mV | 97.9 | 97.91 | 134.1 | extracted core | open |
+| lowest VREF through MODE switches | >= 0.588 V | 0.503 | 0.503 | 0.4684 | extracted core | open |
+| highest VREF through MODE switches | <= 0.612 V | 0.6515 | 0.6515 | 0.6536 | extracted core | open |
+| settling after MODE rises | <= 4 us | 4.289 | 4.289 | 5.104 | extracted core | open |
+| settling after MODE falls | <= 40 us | 13.02 | 13.02 | 16.46 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 22.44 | 3.694 | 22.44 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.29 | 4.27 | 20.29 | extracted core | met |
 | mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | - | - | 0.5764 | extracted core | met |
-| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.05044 | 0.02524 | 1.904 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.05067 | 0.02524 | 1.904 | extracted core | met |
 | op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4801 | 0.1137 | extracted core | met |
-| model against transistors | <= 1 mV | - | - | - | - | open, not built |
+| model against transistors | <= 1 mV | 0.439 | 0.07355 | 0.4516 | model and extracted core | met |
+| box-method drift of the model | <= 20 ppm/C | 9.771 | 9.482 | 10.92 | model | met |
 <!-- end of results -->
 
 Rows marked open are listed in `signoff/pending` with their best figure and reason; the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. Three planted circuit faults are caught: the start-up pull-up removed (supply_vref), the Miller capacitor's supply companion removed (psrr_10k), and the curvature tail drawn ten times too wide, which fails the model's own drift (model_drift) as well as the transistors'.
 
-The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
+The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same CI run gave SIGNOFF PASS there, with I0 = 1.0628 uA and an area of 22805 um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
 
-Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us; six attempts recorded in Design failures) and the MODE switch (72 to 138 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it; four attempts recorded).
+Open: fast-mode settling from EN (10.9 us at ss_cold against 4 us; six attempts recorded in Design failures) and the MODE switch (70 to 134 mV against the project's 6 mV, and the window and the 4 us settling after MODE rises that follow from it; four attempts recorded).
 
 Outside CI, `make crossings` runs the shortest bench of each block at twelve crossings (skewed process at both temperature and supply ends, slow and hot at low supply, fast and cold at high supply, and the passives against the transistors) and writes the note Crossings in `doc/`, failures too.
 

@@ -36,9 +36,40 @@ A MODE change while EN is high does not restart the reference: the start-up latc
 
 ## Results at each corner
 
-The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree, and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
+The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit 58bc8a3 (the tree before this sheet's tables were written from it; 21 min 3 s for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
 
 <!-- results: made by doc/datasheet.py -->
+| figure | limit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | worst margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| settled VREF, tt | >= 0.594 and <= 0.606 V | 0.6009 | 0.6009 | - | - | - | - | 0.00508 | extracted core | met |
+| settled VREF | >= 0.588 and <= 0.612 V | 0.6009 | 0.6009 | 0.6025 | 0.6024 | 0.6005 | 0.6002 | 0.00953 | extracted core | met |
+| box-method TC at 1.8 V | <= 40 ppm/C | 9.546 | 9.279 | 10.22 | 10.04 | 8.3 | 8.273 | 29.8 | extracted core | met |
+| box-method TC at 1.8 V, tt | <= 20 ppm/C | 9.546 | 9.279 | - | - | - | - | 10.5 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 9.546 | 9.279 | - | - | - | - | 2.45 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01787 | - | - | - | - | - | 0.00213 | extracted core | met |
+| settling from EN, fast | <= 4 us | - | 7.248 | - | 10.89 | - | 6.253 | -6.89 | extracted core | open |
+| settling from EN, low-power | <= 40 us | 24.23 | - | 27.66 | - | 18.56 | - | 12.3 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 19.58 | 6.957 | 22.16 | 12.52 | 16.97 | 4.016 | 17.8 | extracted core | met |
+| loop phase margin | >= 50 deg | 60.51 | 57.11 | 65.26 | 56.6 | 55.16 | 52.09 | 2.09 | extracted core | met |
+| supply rejection at 10 kHz | >= 30 dB | 40.87 | - | 36.07 | - | 41.7 | - | 6.07 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 15.18 | 10.39 | 12.05 | 7.275 | 17.92 | 9.409 | 1.28 | extracted core | met |
+| supply current, low-power | <= 8 uA | 7.4 | - | - | - | - | - | 0.6 | extracted core | met |
+| supply current, fast | <= 40 uA | - | 12.01 | - | - | - | - | 28 | extracted core | met |
+| power-down current at 27 C, stretch | <= 20 nA | 1.07 | - | 0.143 | - | 12.5 | - | 7.5 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 97.9 | 97.91 | 134.1 | 134 | 70.29 | 69.96 | -128 | extracted core | open |
+| lowest VREF through MODE switches | >= 0.588 V | 0.503 | 0.503 | 0.4684 | 0.4684 | 0.5302 | 0.5302 | -0.12 | extracted core | open |
+| highest VREF through MODE switches | <= 0.612 V | 0.6515 | 0.6515 | 0.6474 | 0.6474 | 0.6536 | 0.6536 | -0.0416 | extracted core | open |
+| settling after MODE rises | <= 4 us | 4.289 | 4.289 | 5.104 | 5.104 | 3.634 | 3.634 | -1.1 | extracted core | open |
+| settling after MODE falls | <= 40 us | 13.02 | 13.02 | 15.79 | 15.79 | 16.46 | 16.46 | 23.5 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 22.44 | 3.694 | 20.98 | 6.782 | 19.97 | 5.781 | 17.6 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.29 | 4.27 | 18.65 | 5.985 | 17.76 | 4.366 | 19.7 | extracted core | met |
+| VREF after the dip | >= 0.588 and <= 0.612 V | 0.6009 | 0.6009 | 0.6025 | 0.6024 | 0.6005 | 0.6002 | 0.00953 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.5764 | 0.6229 | - | - | - | - | 0.0364 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.05067 | 0.02524 | 1.584 | 1.904 | -1.639 | -1.886 | 2.1 | extracted core | met |
+| op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4801 | 0.1921 | 0.1137 | 1.053 | 0.8671 | 0.0137 | extracted core | met |
+| model against transistors, -40 to 125 C | <= 1 mV | 0.439 | 0.07355 | 0.4516 | 0.05076 | 0.4362 | 0.08166 | 0.548 | model and extracted core | met |
+| box-method drift of the model's VREF | <= 20 ppm/C | 9.771 | 9.482 | 10.92 | 10.42 | 8.294 | 8.184 | 9.08 | model | met |
+| poly resistors' share of the output noise | >= 0.05 share | 0.478 | 0.5033 | 0.5089 | 0.5166 | 0.4501 | 0.5232 | 0.4 | estimate from .noise | met |
 <!-- end of results -->
 
 ## Model
@@ -54,6 +85,35 @@ Its parameters come from block simulations at each corner by the command bench `
 The op-amp's offset bench leaves the start-up out: with it the latch flips in the sweeps. Its off switches leak into DA and X when hot, which the model does not see: at tt, 125 C, 1.8 V in low-power mode the offset is -74 uV with the start-up and -11 uV without, about 0.37 mV of VREF, the most of the model's gap in low-power mode at 125 C.
 
 <!-- model: made by doc/datasheet.py -->
+| figure | unit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | source |
+|---|---|---|---|---|---|---|---|---|
+| largest gap, model to transistors | mV | 0.439 | 0.07355 | 0.4516 | 0.05076 | 0.4362 | 0.08166 | model and extracted core |
+| VREF at 27 C | V | 0.6009 | 0.6009 | 0.6016 | 0.6016 | 0.6002 | 0.6003 | model |
+| box-method drift, -40 to 125 C | ppm/C | 9.771 | 9.482 | 10.92 | 10.42 | 8.294 | 8.184 | model |
+| box-method drift of the same run's transistors (12 points) | ppm/C | 9.518 | 9.277 | 10.52 | 10.35 | 7.843 | 7.975 | extracted core |
+| core current I0 at 27 C | uA | 1.063 | 1.063 | 0.9498 | 0.9498 | 1.225 | 1.225 | model |
+| delta VBE / VT at 27 C (ln 8 = 2.079) |  | 2.105 | 2.105 | 2.106 | 2.106 | 2.104 | 2.104 | model |
+| curvature current I_NL at 125 C | nA | 65.12 | 65.13 | 57.73 | 57.73 | 75.6 | 75.6 | model |
+| R4 I_NL at 125 C | mV | 12.94 | 12.95 | 12.85 | 12.86 | 13.02 | 13.02 | model |
+| VREF against supply at 27 C, 1.62 to 1.98 V | mV/V | 0.07791 | 0.1485 | 0.07847 | 0.152 | 0.07677 | 0.1431 | model |
+
+Block parameters at 27 C, from each corner's low-power run (`model_parameters.json`):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBE1 of Q1 at its balanced current | 660.00 mV | 661.19 mV | 658.92 mV |
+| delta VBE of the array | 54.443 mV | 54.480 mV | 54.408 mV |
+| R1 | 114.98 kOhm | 128.82 kOhm | 99.65 kOhm |
+| R2A | 1120.0 kOhm | 1254.8 kOhm | 970.6 kOhm |
+| R4 | 187.52 kOhm | 210.08 kOhm | 162.51 kOhm |
+| R4 tap beta | 0.4600 | 0.4600 | 0.4600 |
+| pnp slope factor | 1.0117 | 1.0120 | 1.0113 |
+| P3 ratio k3 at the corner's supply | 3.00044 | 3.00047 | 3.00041 |
+| curvature tail ratio kc | 0.1385 | 0.1380 | 0.1389 |
+| curvature pair n | 2.091 | 2.070 | 2.115 |
+| curvature pair offset | 4.82 mV | 5.55 mV | 3.95 mV |
+| op-amp VA - VB, low-power, 1.8 V | 0.41 uV | 1.67 uV | -0.78 uV |
+| op-amp VA - VB, fast, 1.8 V | 0.26 uV | 1.62 uV | -1.06 uV |
 <!-- end of model -->
 
 ## Output noise, estimate from .noise
@@ -61,15 +121,31 @@ The op-amp's offset bench leaves the start-up out: with it the latch flips in th
 The noise bench (`benches/noise.sp`, run by the model bench at each corner and mode) settles the whole reference from EN, takes the operating point from the settled state and runs `.noise` at VREF from 0.1 Hz to 100 kHz, 20 points a decade, with ngspice's default solver. ngspice's devices are silent in transient, so these are small-signal estimates at the running operating point, not measurements of a switching circuit. The integrated figures integrate the bench's own spectrum. The poly resistors' share is the part of the 10 Hz to 100 kHz noise power that the res_high_po elements give in the per-device summary; the row noise_resistors holds it above 0.05, so a resistor model without noise would fail.
 
 <!-- noise: made by doc/datasheet.py -->
+| estimate from .noise | unit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast |
+|---|---|---|---|---|---|---|---|
+| spot noise at 10 Hz | nV/rtHz | 17534 | 23491 | 17097 | 22030 | 17310 | 23360 |
+| spot noise at 1 kHz | nV/rtHz | 3081 | 3586 | 2798 | 3272 | 3371 | 3733 |
+| spot noise at 100 kHz | nV/rtHz | 1018 | 1772 | 765.8 | 1423 | 1366 | 2114 |
+| integrated, 0.1 to 10 Hz | uV rms | 109.7 | 141.6 | 107.8 | 133.8 | 107.6 | 140.5 |
+| integrated, 10 Hz to 100 kHz | uV rms | 601.5 | 634.3 | 484.3 | 545.2 | 756 | 723.4 |
+| poly resistors' share, 10 Hz to 100 kHz |  | 0.478 | 0.5033 | 0.5089 | 0.5166 | 0.4501 | 0.5232 |
 <!-- end of noise -->
 
 In the per-device summary of the noise runs at tt, the noise from 0.1 to 10 Hz is flicker noise of Q1 and of the op-amp's load NMOS (the fast load legs in fast mode); from 10 Hz to 100 kHz the core resistors and the load share it. The core's gain from the op-amp's input to VREF (3 R4 / (0.4 R1), about 12) sets the level.
 
 ## Area
 
-The drawn core's area is signoff's figure for `build/gds/vref_core.gds` in the same CI run. The other four blocks are not drawn; their area is an estimate: each device's own area with its spacing (MOS (W + 0.6) (L + 1.0) um2, res_high_po strip 2.09 um by L + 4.3 um, MIM (W + 1) (L + 1) um2, pnp 11.6 um square), times 2 for wiring, wells and guard rings.
+The drawn core's area is signoff's figure for `build/gds/vref_core.gds` in the same CI run (`signoff run signoff/vref_core.toml`: SIGNOFF PASS, DRC and LVS clean, core_i0 1.0628 uA). The other four blocks are not drawn; their area is an estimate: each device's own area with its spacing (MOS (W + 0.6) (L + 1.0) um2, res_high_po strip 2.09 um by L + 4.3 um, MIM (W + 1) (L + 1) um2, pnp 11.6 um square), times 2 for wiring, wells and guard rings.
 
 <!-- area: made by doc/datasheet.py -->
+| block | devices, um2 | estimated block, um2 |
+|---|---|---|
+| vref_bias | 13383 | 26767 |
+| vref_opamp | 8721 | 17443 |
+| vref_curv | 206 | 412 |
+| vref_startup | 7641 | 15281 |
+| vref_core, drawn | - | 22805 |
+| macro, estimate | - | 82708 (0.083 mm2) |
 <!-- end of area -->
 
 ## Curves
