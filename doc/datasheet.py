@@ -140,31 +140,32 @@ def model_block(spec_folder):
                                        "model and extracted core")] + MODEL_FIGURES:
         cells = [f"{runs[key][name]:.4g}" if name in runs[key] else "missing" for key in COLUMNS]
         lines.append(f"| {label} | {unit} | {' | '.join(cells)} | {source} |")
-    lines += ["", "Block parameters at 27 C, from each corner's low-power run (`model_parameters.json`):", "",
+    lines += ["", "Block parameters at 27 C (`model_parameters.json` of each run; the op-amp's offset from"
+              " the run of its own mode):", "",
               "| parameter | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
-    parameters = {}
-    for corner in CORNERS:
-        path = spec_folder / "model" / f"{corner}_mode_0" / "model_parameters.json"
-        if not path.exists():
-            sys.exit(f"datasheet: {path} is missing")
-        parameters[corner] = json.loads(path.read_text())
     sys.path.insert(0, str(ROOT / "model"))
     import roan_vref_model as model
-    rows = [("VBE1 of Q1 at its balanced current", lambda p: f"{p.core('vbe1', 27) * 1e3:.2f} mV"),
-            ("delta VBE of the array", lambda p: f"{p.core('delta_vbe', 27) * 1e3:.3f} mV"),
-            ("R1", lambda p: f"{p.core('r1', 27) / 1e3:.2f} kOhm"),
-            ("R2A", lambda p: f"{p.core('r2a', 27) / 1e3:.1f} kOhm"),
-            ("R4", lambda p: f"{p.core('r4', 27) / 1e3:.2f} kOhm"),
-            ("R4 tap beta", lambda p: f"{p.core('beta', 27):.4f}"),
-            ("pnp slope factor", lambda p: f"{p.core('n_pnp', 27):.4f}"),
-            ("P3 ratio k3 at the corner's supply", lambda p: f"{p.bias('k3', 27, p.vdds[1]):.5f}"),
-            ("curvature tail ratio kc", lambda p: f"{p.bias('kc', 27, p.vdds[1]):.4f}"),
-            ("curvature pair n", lambda p: f"{p.curvature('n', 27):.3f}"),
-            ("curvature pair offset", lambda p: f"{p.curvature('v_offset', 27) * 1e3:.2f} mV"),
-            ("op-amp VA - VB, low-power, 1.8 V", lambda p: f"{p.offset(27, 1.8, 0) * 1e6:.2f} uV"),
-            ("op-amp VA - VB, fast, 1.8 V", lambda p: f"{p.offset(27, 1.8, 1) * 1e6:.2f} uV")]
-    for label, text in rows:
-        cells = [text(model.Parameters(parameters[corner])) for corner in CORNERS]
+    parameters = {}
+    for corner, mode in COLUMNS:
+        path = spec_folder / "model" / f"{corner}_mode_{mode}" / "model_parameters.json"
+        if not path.exists():
+            sys.exit(f"datasheet: {path} is missing")
+        parameters[corner, mode] = model.Parameters(json.loads(path.read_text()))
+    rows = [("VBE1 of Q1 at its balanced current", 0, lambda p: f"{p.core('vbe1', 27) * 1e3:.2f} mV"),
+            ("delta VBE of the array", 0, lambda p: f"{p.core('delta_vbe', 27) * 1e3:.3f} mV"),
+            ("R1", 0, lambda p: f"{p.core('r1', 27) / 1e3:.2f} kOhm"),
+            ("R2A", 0, lambda p: f"{p.core('r2a', 27) / 1e3:.1f} kOhm"),
+            ("R4", 0, lambda p: f"{p.core('r4', 27) / 1e3:.2f} kOhm"),
+            ("R4 tap beta", 0, lambda p: f"{p.core('beta', 27):.4f}"),
+            ("pnp slope factor", 0, lambda p: f"{p.core('n_pnp', 27):.4f}"),
+            ("P3 ratio k3 at 1.8 V", 0, lambda p: f"{p.bias('k3', 27, 1.8):.5f}"),
+            ("curvature tail ratio kc at 1.8 V", 0, lambda p: f"{p.bias('kc', 27, 1.8):.4f}"),
+            ("curvature pair n", 0, lambda p: f"{p.curvature('n', 27):.3f}"),
+            ("curvature pair offset", 0, lambda p: f"{p.curvature('v_offset', 27) * 1e3:.2f} mV"),
+            ("op-amp VA - VB, low-power, 1.8 V", 0, lambda p: f"{p.offset(27, 1.8, 0) * 1e6:.2f} uV"),
+            ("op-amp VA - VB, fast, 1.8 V", 1, lambda p: f"{p.offset(27, 1.8, 1) * 1e6:.2f} uV")]
+    for label, mode, text in rows:
+        cells = [text(parameters[corner, mode]) for corner in CORNERS]
         lines.append(f"| {label} | {' | '.join(cells)} |")
     return lines
 

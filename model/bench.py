@@ -373,8 +373,8 @@ def main():
     core = core_bench()
     curvature = curvature_bench(core)
     record = block_parameters(corner, core, curvature)
-    for m in model.MODES:
-        offset_parameters(record, m, offset_bench(core, curvature, m))
+    # the offset of this run's mode only; the other mode's run makes its own
+    offset_parameters(record, mode, offset_bench(core, curvature, mode))
     p = model.Parameters(record)
     p.save(folder / "model_parameters.json")
 

@@ -97,7 +97,7 @@ The op-amp's offset bench leaves the start-up out: with it the latch flips in th
 | R4 I_NL at 125 C | mV | 12.94 | 12.95 | 12.85 | 12.86 | 13.02 | 13.02 | model |
 | VREF against supply at 27 C, 1.62 to 1.98 V | mV/V | 0.07791 | 0.1485 | 0.07847 | 0.152 | 0.07677 | 0.1431 | model |
 
-Block parameters at 27 C, from each corner's low-power run (`model_parameters.json`):
+Block parameters at 27 C (`model_parameters.json` of each run; the op-amp's offset from the run of its own mode):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -108,8 +108,8 @@ Block parameters at 27 C, from each corner's low-power run (`model_parameters.js
 | R4 | 187.52 kOhm | 210.08 kOhm | 162.51 kOhm |
 | R4 tap beta | 0.4600 | 0.4600 | 0.4600 |
 | pnp slope factor | 1.0117 | 1.0120 | 1.0113 |
-| P3 ratio k3 at the corner's supply | 3.00044 | 3.00047 | 3.00041 |
-| curvature tail ratio kc | 0.1385 | 0.1380 | 0.1389 |
+| P3 ratio k3 at 1.8 V | 3.00044 | 3.00047 | 3.00041 |
+| curvature tail ratio kc at 1.8 V | 0.1385 | 0.1380 | 0.1389 |
 | curvature pair n | 2.091 | 2.070 | 2.115 |
 | curvature pair offset | 4.82 mV | 5.55 mV | 3.95 mV |
 | op-amp VA - VB, low-power, 1.8 V | 0.41 uV | 1.67 uV | -0.78 uV |
