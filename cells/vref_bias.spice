@@ -19,13 +19,14 @@ xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=
 * MPD FAST LEG, DRAIN SWITCHED
 * The fast legs on VG keep their gates on VG and switch their drains, so no gate
 * charge is shared with VG at a MODE edge.
-xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=87                    $ 41k, X at DA in fast mode at tt
-xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=40.65 l=2 as=11.79 ad=11.79 ps=82.18 pd=82.18   $ 2.7 uA fast: X at DA with three fast second-stage legs
-xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ NMOS only, VG stays under 1.1 V
+xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=20.59   $ 9.76k, MPD's 0.1 V at 10.25 uA
+xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=82 l=1 as=23.78 ad=23.78 ps=164.6 pd=164.6   $ 10.25 uA fast: with MPD 2.5 times the fast tail, as MPD to the low-power tail; L 1 keeps VG light
+xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ NMOS only, VG stays under 1.1 V
 
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211                                         $ 100k, as MPD
 xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P1, I0 into A; 128 um2 for the core's offset
+xca A VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                             $ 2 pF: turns the core's right-half-plane zero (B slower than A) into a lead; fast margin at ss_cold
 xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P2, I0 into B; 128 um2; 0.85 % of VREF's spread at 32 um2
 xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211
@@ -38,21 +39,44 @@ xp3c VREF G3 S3C VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 
 * P3 GATE FILTER, LOW POWER
 * Above the low-power crossover VG stops following VDDA; P3's gates then follow
 * VDDA through xcf instead. Outside the loop, so it costs no phase margin.
-xrf VG G3 VSSA sky130_fd_pr__res_high_po w=0.69 l=1055                       $ 500k, corner near 60 kHz with P3's gates
-xcf CF G3 sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on CF
-xscf CF MFH VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode: CF floats near VDDA, VG unloaded
-xpcw CF VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 450 kOhm: CF back at VDDA within 4 us after a start in fast mode
+* In fast mode the capacitor leaves P3's gates and a replica of MPD on the
+* second stage's unit holds its lower plate at VG's level, so VG carries no
+* slow load and a switch back to low power kicks nothing.
+xrf VG G3 VSSA sky130_fd_pr__res_high_po w=0.69 l=1055   $ 500k, corner near 60 kHz with P3's gates
+xcf VDDA GF sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on VDDA
+xsg3 GF MFL G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ low power: capacitor on P3's gates
 xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ shorts xrf in fast mode, no DC across
+xrgr VDDA SGR VSSA sky130_fd_pr__res_high_po w=0.69 l=1055   $ 500k, MPD's 0.1 V at 0.2 uA
+xpgr GR GR SGR VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=2 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ replica of MPD at a fifth, its density: GR at VG's level
+xsgn GR MFH NGR VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode only
+xngr NGR X NGRS VSSA sky130_fd_pr__nfet_01v8 w=2.8 l=14 as=0.812 ad=0.812 ps=6.18 pd=6.18   $ one second-stage unit, 0.2 uA
+xrngr NGRS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=263.7   $ 125k, as the unit
+xsgf GR MFH GF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode: holds the lower plate
 
 * FIRST-STAGE TAIL
 xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=545                     $ 258k: 0.4 of MPD, X at DA at tt
-xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd=13.38    $ 0.4 uA low power, gm of the pair
-xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=124.4                  $ 59k, 1.8 uA at MPD's 0.1 V
-xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.352 ad=8.352 ps=58.18 pd=58.18  $ +1.8 uA fast
-xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, 18 mV, L 0.5 for leakage
+xpt TL VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd=13.38   $ 0.4 uA low power, gm of the pair
+xptl S MFH TL VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ drain switch: in fast mode the fast tail alone, for headroom
+* The fast tail copies its own reference diode GT at a 0.05 V degeneration,
+* for headroom at ss_cold; the reference carries a copy of MPD, so every
+* ratio from MPD to the tail is a W/L ratio at a matched degeneration. The
+* low-power tail leaves S in fast mode, which keeps it out of triode there.
+xpfra SFRS MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ fast mode
+xpfrb SFRS STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ and while the start-up runs, for the start boost
+xrfr SFRS SFR VSSA sky130_fd_pr__res_high_po w=0.69 l=211   $ 100k, as MPD
+xpfr NFR VG SFR VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ copy of the fast MPD leg, 1 uA
+xnfr NFR NFR SNR VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ NMOS mirror 1:1
+xrnr SNR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=105.5   $ 50k
+xnfs GT NFR SNS VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrns SNS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=105.5
+xrgt VDDA SGT VSSA sky130_fd_pr__res_high_po w=0.69 l=105.5   $ 50k, 0.05 V at 1 uA, the tail's degeneration
+xpft GT GT SGT VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ fast-tail reference diode, the tail's density
+xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=23.44   $ 11.1k, 0.05 V at 4.5 uA
+xptf TF GT STF VDDA sky130_fd_pr__pfet_01v8 w=72 l=2 as=20.88 ad=20.88 ps=144.6 pd=144.6   $ +4.5 uA fast, the whole tail in fast mode
+xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ drain switch, L 0.5 for leakage
 * While the start-up runs, the fast leg also feeds the tail in low-power mode, so S
 * is at its working level when the start-up releases; on 0.4 uA it took 19 us at ss_cold.
-xptb S STN TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ start boost, as xpts
+xptb S STN TF VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ start boost, as xpts
 
 * CURVATURE TAIL
 xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit

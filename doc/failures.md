@@ -204,3 +204,21 @@ One attempt, with `signoff sim`:
 
 The fast minimum is now at 1.12 MHz at ss_cold and tt and 0.79 MHz at ff_hot; the low-power one at 158 kHz. A smaller companion unloads DA, so the margins rose a little. Loop bench (landed, then W 22): fast margin 56.1 to 56.6 degrees at ss_cold, 51.6 to 52.1 at ff_hot, 56.6 to 57.1 at tt; low-power 64.6 to 65.3, 54.6 to 55.2 and 59.9 to 60.5 degrees; crossovers unchanged (361, 251 and 285 kHz fast); X - DA (-1.9 to +1.9 mV) and tail headroom (0.114 V fast at ss_cold) unchanged. Enable bench with W 22: settle_lp 27.7 us at ss_cold (27.7 landed), 24.2 at tt, 18.6 at ff_hot; settle_fast 10.9 (10.9 landed), 7.2 and 6.3 us. Modestep at tt: glitch 97.9 mV (100.4 landed), mode_rise_settle 4.29 us (4.29). The psrr bench at the twelve crossings of crossings/roan_vref_crossings.toml with W 22: psrr_10k 36.0 to 41.4 dB (low-power), psrr_min 8.6 to 11.0 dB fast (7.5 dB at worst before, doc/crossings.md) and 13.0 to 17.8 dB low-power.
 - Fix: the companion at W 22, the size of Cc. psrr_min holds in both modes at tt, ss_cold and ff_hot with 1.3 dB to spare at ss_cold in fast mode; the low-power 10 kHz rejection keeps 6 dB above its row.
+
+## Fast loop to the wake budget's speed (op-amp and bias, every corner, loop, fast mode)
+The plan asks 0.45 MHz or more at 50 degrees or more at ff with high R and C, 125 C, 1.98 V, and 55 degrees or more at tt, ss_cold and ff_hot. The landed loop gave 189 kHz at 57.6 degrees there (`signoff sim crossings/roan_vref_crossings.toml loop --corner ff_highrc_hot --at mode=1`), and 285, 361 and 251 kHz at 57.1, 56.6 and 52.1 degrees at tt, ss_cold and ff_hot. Attempts, `signoff sim ... loop` in fast mode (crossover kHz / margin degrees at ss_cold; at ff_highrc_hot):
+
+| attempt | change | ss_cold | ff_highrc_hot | kept |
+|---|---|---|---|---|
+| 1 | every fast leg doubled (tail 3.6 uA) | 701 / 47.8 | 304 / 61.0 | |
+| 2 | every fast leg tripled (tail 5.4 uA) | 1055 / 28.7 | 419 / 61.4 | |
+| 3 | as 2, nulling resistor 200k | 1428 / -4.9 | 537 / 57.8 | |
+| 4 | as 2 with 2 pF from A to VSSA | 1206 / 43.0 | 407 / 76.4 | |
+| 5 | tail 4.5 uA, ratio 5 throughout, fast units L 4, MPDF L 1, 2 pF on A, 66k | 990 / 56.0 | 412 / 77.3 | |
+| 6 | as 5, 50k | 927 / 55.9 | 404 / 75.3 | yes |
+
+- Cause: the crossover follows gm/I of the pair in weak inversion, so it falls as 1/T, and with R and C high at both ends it is 2.2 to 2.5 times higher at ss_cold than at ff_highrc_hot in every attempt. At ss_cold the core sets the phase: a breakdown of the loop gain (VG to B - A, probed copy of attempt 1) gave 27 degrees of lag from the core at 700 kHz and 56 at 1.5 MHz, and 0.2 pF probes moved the margin by -8 degrees at B and -7 at TB. The difference B - A has a right-half-plane zero while A is faster than B; 2 pF from A to VSSA makes it a left-half-plane zero and gave 13 degrees at ss_cold (0.3, 0.6 and 1.2 pF probes: +4.4, +8.0 and +13.2 degrees). More than 2 pF lifted the crossover at ss_cold faster than the margin (3 pF: 1270 kHz at 44.2 degrees, tail 5 uA). A larger nulling resistor raises the gain above the crossover and cost both margin and the fast supply rejection (85k: 53.2 degrees and psrr_min 0.4 dB at ss_cold); 50k gave 11.7 dB.
+- In attempt 5 the fast gates on X (15 units of W 5.4 / L 6) and on VG (MPDF W 216 / L 2) cut the low-power crossover from 56 to 34 kHz at tt (53.9 degrees); units of W 3.6 / L 4 and MPDF at L 1 brought it back to 45 kHz at 61.1 degrees. Units of W 2.7 / L 3 left X - DA at -4.2 mV at ff_hot (channel-length modulation: the second stage's drains sit 0.8 V above the load's); at L 4 it is -3.8 mV.
+- Headroom: with the low-power tail on S in fast mode, the first stage at 5.8 uA left that tail 0.074 V at ss_cold; it now leaves S in fast mode (drain switch xptl) and the fast tail copies a reference diode at its own 0.05 V degeneration (0.13 V).
+- Not met: the crossover at ff_highrc_hot is 404 kHz, not 450, with 75 degrees. Holding ss_cold at 55 degrees bounds it: at the same structure 4.6 uA gave 423 kHz there and 55.0 degrees at ss_cold, 5.0 uA 469 kHz and 50.9 degrees. What would lift it is a tail that rises with temperature while MPDF follows it (X - DA), or less lag at B and TB (the divider MIM on A's side smaller than B's: a 0.1 pF probe at TB gave +3 degrees and at TA -3 at ss_cold), a core change not tried.
+- Worsened and noted: the modestep glitch grew from 76 to 138 mV to 172 to 201 mV over the three corners (row open at 6 mV): MODE now swaps the whole tail (0.4 uA out, 4.5 uA in) and the pair's source step is larger. Low-power settling from enable at ff_hot rose from 18.6 to 26.0 us (row 40), and fast settling from enable at ss_cold from 10.9 to 11.4 us, where the landed start-up's release step (VREF to 0.81 V at 8 us) and the taps' recovery still set it.
