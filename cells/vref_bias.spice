@@ -19,8 +19,8 @@ xmpd VG VG SD VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=
 * MPD FAST LEG, DRAIN SWITCHED
 * The fast legs on VG keep their gates on VG and switch their drains, so no gate
 * charge is shared with VG at a MODE edge.
-xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=20.59   $ 9.76k, MPD's 0.1 V at 10.25 uA
-xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=82 l=1 as=23.78 ad=23.78 ps=164.6 pd=164.6   $ 10.25 uA fast: with MPD 2.5 times the fast tail, as MPD to the low-power tail; L 1 keeps VG light
+xrdf VDDA SDF VSSA sky130_fd_pr__res_high_po w=0.69 l=21.1   $ 10k, MPD's 0.1 V at 10 uA
+xmpdf DF VG SDF VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6   $ 10 uA fast: with MPD 2.5 times the fast tail, as MPD to the low-power tail; L 1 keeps VG light
 xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ NMOS only, VG stays under 1.1 V
 
 * CORE MIRROR
@@ -39,18 +39,18 @@ xp3c VREF G3 S3C VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 
 * P3 GATE FILTER, LOW POWER
 * Above the low-power crossover VG stops following VDDA; P3's gates then follow
 * VDDA through xcf instead. Outside the loop, so it costs no phase margin.
-* In fast mode the capacitor leaves P3's gates and a replica of MPD on the
-* second stage's unit holds its lower plate at VG's level, so VG carries no
+* In fast mode the capacitor leaves P3's gates and a replica of the fast-tail
+* reference leg xpfr holds its lower plate at VG's level, so VG carries no
 * slow load and a switch back to low power kicks nothing.
 xrf VG G3 VSSA sky130_fd_pr__res_high_po w=0.69 l=1055   $ 500k, corner near 60 kHz with P3's gates
 xcf VDDA GF sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on VDDA
 xsg3 GF MFL G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ low power: capacitor on P3's gates
 xsf VG MFH G3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ shorts xrf in fast mode, no DC across
-xrgr VDDA SGR VSSA sky130_fd_pr__res_high_po w=0.69 l=1055   $ 500k, MPD's 0.1 V at 0.2 uA
-xpgr GR GR SGR VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=2 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ replica of MPD at a fifth, its density: GR at VG's level
+xrgr VDDA SGR VSSA sky130_fd_pr__res_high_po w=0.69 l=422   $ 200k, 0.1 V at 0.5 uA as xpfr
+xpgr GR GR SGR VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ half of xpfr at half its current: GR at VG's level
 xsgn GR MFH NGR VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode only
-xngr NGR X NGRS VSSA sky130_fd_pr__nfet_01v8 w=2.8 l=14 as=0.812 ad=0.812 ps=6.18 pd=6.18   $ one second-stage unit, 0.2 uA
-xrngr NGRS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=263.7   $ 125k, as the unit
+xngr NGR NFR NGRS VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ half leg of the NMOS mirror below, 0.5 uA
+xrngr NGRS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=211   $ 100k, 0.05 V as xnfr
 xsgf GR MFH GF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast mode: holds the lower plate
 
 * FIRST-STAGE TAIL
@@ -71,8 +71,8 @@ xnfs GT NFR SNS VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=
 xrns SNS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=105.5
 xrgt VDDA SGT VSSA sky130_fd_pr__res_high_po w=0.69 l=105.5   $ 50k, 0.05 V at 1 uA, the tail's degeneration
 xpft GT GT SGT VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ fast-tail reference diode, the tail's density
-xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=23.44   $ 11.1k, 0.05 V at 4.5 uA
-xptf TF GT STF VDDA sky130_fd_pr__pfet_01v8 w=72 l=2 as=20.88 ad=20.88 ps=144.6 pd=144.6   $ +4.5 uA fast, the whole tail in fast mode
+xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=23.98   $ 11.4k, 0.05 V at 4.4 uA
+xptf TF GT STF VDDA sky130_fd_pr__pfet_01v8 w=70.4 l=2 as=20.42 ad=20.42 ps=141.4 pd=141.4   $ +4.4 uA fast, the whole tail in fast mode
 xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ drain switch, L 0.5 for leakage
 * While the start-up runs, the fast leg also feeds the tail in low-power mode, so S
 * is at its working level when the start-up releases; on 0.4 uA it took 19 us at ss_cold.

@@ -215,10 +215,12 @@ The plan asks 0.45 MHz or more at 50 degrees or more at ff with high R and C, 12
 | 3 | as 2, nulling resistor 200k | 1428 / -4.9 | 537 / 57.8 | |
 | 4 | as 2 with 2 pF from A to VSSA | 1206 / 43.0 | 407 / 76.4 | |
 | 5 | tail 4.5 uA, ratio 5 throughout, fast units L 4, MPDF L 1, 2 pF on A, 66k | 990 / 56.0 | 412 / 77.3 | |
-| 6 | as 5, 50k | 927 / 55.9 | 404 / 75.3 | yes |
+| 6 | as 5, 50k | 927 / 55.9 | 404 / 75.3 | |
+| 7 | as 6, P3 filter replica moved off X (below), tail 4.4 uA | 929 / 55.5 | 407 / 75.0 | yes |
 
 - Cause: the crossover follows gm/I of the pair in weak inversion, so it falls as 1/T, and with R and C high at both ends it is 2.2 to 2.5 times higher at ss_cold than at ff_highrc_hot in every attempt. At ss_cold the core sets the phase: a breakdown of the loop gain (VG to B - A, probed copy of attempt 1) gave 27 degrees of lag from the core at 700 kHz and 56 at 1.5 MHz, and 0.2 pF probes moved the margin by -8 degrees at B and -7 at TB. The difference B - A has a right-half-plane zero while A is faster than B; 2 pF from A to VSSA makes it a left-half-plane zero and gave 13 degrees at ss_cold (0.3, 0.6 and 1.2 pF probes: +4.4, +8.0 and +13.2 degrees). More than 2 pF lifted the crossover at ss_cold faster than the margin (3 pF: 1270 kHz at 44.2 degrees, tail 5 uA). A larger nulling resistor raises the gain above the crossover and cost both margin and the fast supply rejection (85k: 53.2 degrees and psrr_min 0.4 dB at ss_cold); 50k gave 11.7 dB.
 - In attempt 5 the fast gates on X (15 units of W 5.4 / L 6) and on VG (MPDF W 216 / L 2) cut the low-power crossover from 56 to 34 kHz at tt (53.9 degrees); units of W 3.6 / L 4 and MPDF at L 1 brought it back to 45 kHz at 61.1 degrees. Units of W 2.7 / L 3 left X - DA at -4.2 mV at ff_hot (channel-length modulation: the second stage's drains sit 0.8 V above the load's); at L 4 it is -3.8 mV.
 - Headroom: with the low-power tail on S in fast mode, the first stage at 5.8 uA left that tail 0.074 V at ss_cold; it now leaves S in fast mode (drain switch xptl) and the fast tail copies a reference diode at its own 0.05 V degeneration (0.13 V).
-- Not met: the crossover at ff_highrc_hot is 404 kHz, not 450, with 75 degrees. Holding ss_cold at 55 degrees bounds it: at the same structure 4.6 uA gave 423 kHz there and 55.0 degrees at ss_cold, 5.0 uA 469 kHz and 50.9 degrees. What would lift it is a tail that rises with temperature while MPDF follows it (X - DA), or less lag at B and TB (the divider MIM on A's side smaller than B's: a 0.1 pF probe at TB gave +3 degrees and at TA -3 at ss_cold), a core change not tried.
-- Worsened and noted: the modestep glitch grew from 76 to 138 mV to 172 to 201 mV over the three corners (row open at 6 mV): MODE now swaps the whole tail (0.4 uA out, 4.5 uA in) and the pair's source step is larger. Low-power settling from enable at ff_hot rose from 18.6 to 26.0 us (row 40), and fast settling from enable at ss_cold from 10.9 to 11.4 us, where the landed start-up's release step (VREF to 0.81 V at 8 us) and the taps' recovery still set it.
+- P3 filter in fast mode: the first replica that holds the capacitor's lower plate, an MPD copy at a fifth sunk by a second-stage unit on X, left the plate 97 mV (ss_cold) and 102 mV (ff_hot) above VG, because with the low-power tail off S in fast mode that unit no longer carries a fifth of MPD; its gate on X had also been worth 1.3 degrees at ss_cold (attempt 6 against attempt 7 at 4.5 uA: 955 kHz, 54.2 degrees). The replica is now a leg of the fast-tail reference's NMOS mirror into a copy of xpfr: 5.9 and -0.7 mV with a 1 uA leg (loop bench copies, settled); the kept leg is 0.5 uA.
+- Not met: the crossover at ff_highrc_hot is 407 kHz, not 450, with 75 degrees. Holding ss_cold at 55 degrees bounds it: at the same structure 4.6 uA gave 423 kHz there and 55.0 degrees at ss_cold, 5.0 uA 469 kHz and 50.9 degrees. What would lift it is a tail that rises with temperature while MPDF follows it (X - DA), or less lag at B and TB (the divider MIM on A's side smaller than B's: a 0.1 pF probe at TB gave +3 degrees and at TA -3 at ss_cold), a core change not tried.
+- Worsened and noted: low-power settling from enable at ff_hot rose from 18.6 to 25.9 us (row 40), and fast settling from enable at ss_cold from 10.9 to 11.3 us, where the landed start-up's release step (VREF to 0.81 V at 8 us) and the taps' recovery still set it. With the first replica the modestep glitch had grown to 172 to 201 mV (the plate 0.1 V off); with the final one it is 91.7, 108.8 and 72.3 mV at tt, ss_cold and ff_hot (row open at 6 mV), and mode_fall_settle fell from 28 to 33 us to 14 to 20 us.
