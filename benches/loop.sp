@@ -32,16 +32,16 @@ cload vref 0 1p
 * the cells' inner nodes are set too, or the operating point can land with the
 * start-up latch still set
 .param t_vg=0 t_x=0 t_a=0 t_b=0 t_da=0 t_s=0 t_ta=0 t_tb=0 t_tc=0 t_vrt=0 t_vref=0 t_cs=0 t_enl=0 t_mfh=0 t_mfl=0
-.param u_cn=0 u_dd=0 u_dead=0 u_ens=0 u_k=0 u_ke=0 u_l1=0 u_l2=0 u_l3=0 u_l4=0 u_m=0 u_nb=0 u_pu1=0 u_pu2=0 u_r=0 u_run=0 u_sd=0 u_sdd=0 u_se=0 u_str=0 u_su=0 u_sud=0 u_sun=0 u_t1=0 u_t2=0 u_t3=0 u_t4=0 u_stb=0
+.param u_cn=0 u_ens=0 u_k=0 u_ke=0 u_l1=0 u_l2=0 u_l3=0 u_l4=0 u_m=0 u_nb=0 u_pu1=0 u_pu2=0 u_r=0 u_run=0 u_sd=0 u_str=0 u_su=0 u_sud=0 u_sun=0 u_t1=0 u_t2=0 u_t3=0 u_t4=0 u_stb=0 u_sfb=0 u_fm=0 u_fe=0 u_fcn=0 u_fob=0 u_fd=0 u_fz1=0 u_fz2=0 u_fi1=0 u_fi2=0 u_fi3=0 u_fi4=0 u_fi5=0
 .nodeset v(vg)={t_vg} v(x)={t_x} v(a)={t_a} v(b)={t_b} v(da)={t_da} v(s)={t_s} v(ta)={t_ta} v(tb)={t_tb} v(tc)={t_tc} v(vrt)={t_vrt} v(vref)={t_vref} v(cs)={t_cs} v(enl)={t_enl} v(mfh)={t_mfh} v(mfl)={t_mfl}
 .param w_sd=0 w_sdf=0 w_df=0 w_s1=0 w_s2=0 w_s3a=0 w_s3b=0 w_s3c=0 w_g3=0 w_cf=0 w_st=0 w_stf=0 w_tf=0 w_sc=0 w_enh=0
 .param y_nla=0 y_nlb=0 y_lfa=0 y_lfb=0 y_n2s=0 y_n2f=0 y_zf=0 y_z=0
 .nodeset v(xbias.sd)={w_sd} v(xbias.sdf)={w_sdf} v(xbias.df)={w_df} v(xbias.s1)={w_s1} v(xbias.s2)={w_s2} v(xbias.s3a)={w_s3a} v(xbias.s3b)={w_s3b} v(xbias.s3c)={w_s3c} v(xbias.g3)={w_g3} v(xbias.cf)={w_cf} v(xbias.st)={w_st} v(xbias.stf)={w_stf} v(xbias.tf)={w_tf} v(xbias.sc)={w_sc} v(xbias.enh)={w_enh}
 .nodeset v(xopamp.nla)={y_nla} v(xopamp.nlb)={y_nlb} v(xopamp.lfa)={y_lfa} v(xopamp.lfb)={y_lfb} v(xopamp.n2s)={y_n2s} v(xopamp.n2f)={y_n2f} v(xopamp.zf)={y_zf} v(xopamp.z)={y_z}
-.nodeset v(xstart.cn)={u_cn} v(xstart.dd)={u_dd} v(xstart.dead)={u_dead} v(xstart.ens)={u_ens} v(xstart.k)={u_k} v(xstart.ke)={u_ke} v(xstart.l1)={u_l1} v(xstart.l2)={u_l2} v(xstart.l3)={u_l3} v(xstart.l4)={u_l4} v(xstart.m)={u_m} v(xstart.nb)={u_nb} v(xstart.pu1)={u_pu1} v(xstart.pu2)={u_pu2} v(xstart.r)={u_r} v(xstart.run)={u_run} v(xstart.sd)={u_sd} v(xstart.sdd)={u_sdd} v(xstart.se)={u_se} v(xstart.str)={u_str} v(xstart.su)={u_su} v(xstart.sud)={u_sud} v(xstart.sun)={u_sun} v(xstart.t1)={u_t1} v(xstart.t2)={u_t2} v(xstart.t3)={u_t3} v(xstart.t4)={u_t4} v(xstart.stb)={u_stb}
+.nodeset v(xstart.cn)={u_cn} v(xstart.ens)={u_ens} v(xstart.k)={u_k} v(xstart.ke)={u_ke} v(xstart.l1)={u_l1} v(xstart.l2)={u_l2} v(xstart.l3)={u_l3} v(xstart.l4)={u_l4} v(xstart.m)={u_m} v(xstart.nb)={u_nb} v(xstart.pu1)={u_pu1} v(xstart.pu2)={u_pu2} v(xstart.r)={u_r} v(xstart.run)={u_run} v(xstart.sd)={u_sd} v(xstart.str)={u_str} v(xstart.su)={u_su} v(xstart.sud)={u_sud} v(xstart.sun)={u_sun} v(xstart.t1)={u_t1} v(xstart.t2)={u_t2} v(xstart.t3)={u_t3} v(xstart.t4)={u_t4} v(xstart.stb)={u_stb} v(xstart.sfb)={u_sfb} v(xstart.fm)={u_fm} v(xstart.fe)={u_fe} v(xstart.fcn)={u_fcn} v(xstart.fob)={u_fob} v(xstart.fd)={u_fd} v(xstart.fz1)={u_fz1} v(xstart.fz2)={u_fz2} v(xstart.fi1)={u_fi1} v(xstart.fi2)={u_fi2} v(xstart.fi3)={u_fi3} v(xstart.fi4)={u_fi4} v(xstart.fi5)={u_fi5}
 
 .control
-save v(vref) v(vg) v(x) v(da) v(a) v(b) v(vgx) vinj#branch v(s) v(xbias.st) v(xbias.stf) v(xbias.tf) v(mode) v(vdda) v(ta) v(tb) v(tc) v(vrt) v(cs) v(enl) v(mfh) v(mfl) v(xstart.cn) v(xstart.dd) v(xstart.dead) v(xstart.ens) v(xstart.k) v(xstart.ke) v(xstart.l1) v(xstart.l2) v(xstart.l3) v(xstart.l4) v(xstart.m) v(xstart.nb) v(xstart.pu1) v(xstart.pu2) v(xstart.r) v(xstart.run) v(xstart.sd) v(xstart.sdd) v(xstart.se) v(xstart.str) v(xstart.su) v(xstart.sud) v(xstart.sun) v(xstart.t1) v(xstart.t2) v(xstart.t3) v(xstart.t4) v(xstart.stb) v(xbias.sd) v(xbias.sdf) v(xbias.df) v(xbias.s1) v(xbias.s2) v(xbias.s3a) v(xbias.s3b) v(xbias.s3c) v(xbias.g3) v(xbias.cf) v(xbias.st) v(xbias.stf) v(xbias.tf) v(xbias.sc) v(xbias.enh) v(xopamp.nla) v(xopamp.nlb) v(xopamp.lfa) v(xopamp.lfb) v(xopamp.n2s) v(xopamp.n2f) v(xopamp.zf) v(xopamp.z)
+save v(vref) v(vg) v(x) v(da) v(a) v(b) v(vgx) vinj#branch v(s) v(xbias.st) v(xbias.stf) v(xbias.tf) v(mode) v(vdda) v(ta) v(tb) v(tc) v(vrt) v(cs) v(enl) v(mfh) v(mfl) v(xstart.cn) v(xstart.ens) v(xstart.k) v(xstart.ke) v(xstart.l1) v(xstart.l2) v(xstart.l3) v(xstart.l4) v(xstart.m) v(xstart.nb) v(xstart.pu1) v(xstart.pu2) v(xstart.r) v(xstart.run) v(xstart.sd) v(xstart.str) v(xstart.su) v(xstart.sud) v(xstart.sun) v(xstart.t1) v(xstart.t2) v(xstart.t3) v(xstart.t4) v(xstart.stb) v(xstart.sfb) v(xstart.fm) v(xstart.fe) v(xstart.fcn) v(xstart.fob) v(xstart.fd) v(xstart.fz1) v(xstart.fz2) v(xstart.fi1) v(xstart.fi2) v(xstart.fi3) v(xstart.fi4) v(xstart.fi5) v(xbias.sd) v(xbias.sdf) v(xbias.df) v(xbias.s1) v(xbias.s2) v(xbias.s3a) v(xbias.s3b) v(xbias.s3c) v(xbias.g3) v(xbias.cf) v(xbias.st) v(xbias.stf) v(xbias.tf) v(xbias.sc) v(xbias.enh) v(xopamp.nla) v(xopamp.nlb) v(xopamp.lfa) v(xopamp.lfb) v(xopamp.n2s) v(xopamp.n2f) v(xopamp.zf) v(xopamp.z)
 
 * SETTLED STATE
 tran 10n 100u
@@ -70,7 +70,7 @@ foreach n vg x a b da s ta tb tc vrt vref cs enl mfh mfl
   let end_value = v($n)[last]
   alterparam t_$n = $&end_value
 end
-foreach n cn dd dead ens k ke l1 l2 l3 l4 m nb pu1 pu2 r run sd sdd se str su sud sun t1 t2 t3 t4 stb
+foreach n cn ens k ke l1 l2 l3 l4 m nb pu1 pu2 r run sd str su sud sun t1 t2 t3 t4 stb sfb fm fe fcn fob fd fz1 fz2 fi1 fi2 fi3 fi4 fi5
   let end_value = v(xstart.$n)[last]
   alterparam u_$n = $&end_value
 end

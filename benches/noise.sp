@@ -15,16 +15,16 @@ cload vref 0 1p
 * the cells' inner nodes are set too, or the operating point can land with the
 * start-up latch still set
 .param t_vg=0 t_x=0 t_a=0 t_b=0 t_da=0 t_s=0 t_ta=0 t_tb=0 t_tc=0 t_vrt=0 t_cs=0 t_enl=0 t_mfh=0 t_mfl=0
-.param u_cn=0 u_dd=0 u_dead=0 u_ens=0 u_k=0 u_ke=0 u_l1=0 u_l2=0 u_l3=0 u_l4=0 u_m=0 u_nb=0 u_pu1=0 u_pu2=0 u_r=0 u_run=0 u_sd=0 u_sdd=0 u_se=0 u_str=0 u_su=0 u_sud=0 u_sun=0 u_t1=0 u_t2=0 u_t3=0 u_t4=0 u_stb=0
+.param u_cn=0 u_ens=0 u_k=0 u_ke=0 u_l1=0 u_l2=0 u_l3=0 u_l4=0 u_m=0 u_nb=0 u_pu1=0 u_pu2=0 u_r=0 u_run=0 u_sd=0 u_str=0 u_su=0 u_sud=0 u_sun=0 u_t1=0 u_t2=0 u_t3=0 u_t4=0 u_stb=0 u_sfb=0 u_fm=0 u_fe=0 u_fcn=0 u_fob=0 u_fd=0 u_fz1=0 u_fz2=0 u_fi1=0 u_fi2=0 u_fi3=0 u_fi4=0 u_fi5=0
 .nodeset v(xdut.vg)={t_vg} v(xdut.x)={t_x} v(xdut.a)={t_a} v(xdut.b)={t_b} v(xdut.da)={t_da} v(xdut.s)={t_s} v(xdut.ta)={t_ta} v(xdut.tb)={t_tb} v(xdut.tc)={t_tc} v(xdut.vrt)={t_vrt} v(xdut.cs)={t_cs} v(xdut.enl)={t_enl} v(xdut.mfh)={t_mfh} v(xdut.mfl)={t_mfl}
 .param w_sd=0 w_sdf=0 w_df=0 w_s1=0 w_s2=0 w_s3a=0 w_s3b=0 w_s3c=0 w_g3=0 w_cf=0 w_st=0 w_stf=0 w_tf=0 w_sc=0 w_enh=0
 .param y_nla=0 y_nlb=0 y_lfa=0 y_lfb=0 y_n2s=0 y_n2f=0 y_zf=0 y_z=0
 .nodeset v(xdut.xbias.sd)={w_sd} v(xdut.xbias.sdf)={w_sdf} v(xdut.xbias.df)={w_df} v(xdut.xbias.s1)={w_s1} v(xdut.xbias.s2)={w_s2} v(xdut.xbias.s3a)={w_s3a} v(xdut.xbias.s3b)={w_s3b} v(xdut.xbias.s3c)={w_s3c} v(xdut.xbias.g3)={w_g3} v(xdut.xbias.cf)={w_cf} v(xdut.xbias.st)={w_st} v(xdut.xbias.stf)={w_stf} v(xdut.xbias.tf)={w_tf} v(xdut.xbias.sc)={w_sc} v(xdut.xbias.enh)={w_enh}
 .nodeset v(xdut.xopamp.nla)={y_nla} v(xdut.xopamp.nlb)={y_nlb} v(xdut.xopamp.lfa)={y_lfa} v(xdut.xopamp.lfb)={y_lfb} v(xdut.xopamp.n2s)={y_n2s} v(xdut.xopamp.n2f)={y_n2f} v(xdut.xopamp.zf)={y_zf} v(xdut.xopamp.z)={y_z}
-.nodeset v(xdut.xstart.cn)={u_cn} v(xdut.xstart.dd)={u_dd} v(xdut.xstart.dead)={u_dead} v(xdut.xstart.ens)={u_ens} v(xdut.xstart.k)={u_k} v(xdut.xstart.ke)={u_ke} v(xdut.xstart.l1)={u_l1} v(xdut.xstart.l2)={u_l2} v(xdut.xstart.l3)={u_l3} v(xdut.xstart.l4)={u_l4} v(xdut.xstart.m)={u_m} v(xdut.xstart.nb)={u_nb} v(xdut.xstart.pu1)={u_pu1} v(xdut.xstart.pu2)={u_pu2} v(xdut.xstart.r)={u_r} v(xdut.xstart.run)={u_run} v(xdut.xstart.sd)={u_sd} v(xdut.xstart.sdd)={u_sdd} v(xdut.xstart.se)={u_se} v(xdut.xstart.str)={u_str} v(xdut.xstart.su)={u_su} v(xdut.xstart.sud)={u_sud} v(xdut.xstart.sun)={u_sun} v(xdut.xstart.t1)={u_t1} v(xdut.xstart.t2)={u_t2} v(xdut.xstart.t3)={u_t3} v(xdut.xstart.t4)={u_t4} v(xdut.xstart.stb)={u_stb}
+.nodeset v(xdut.xstart.cn)={u_cn} v(xdut.xstart.ens)={u_ens} v(xdut.xstart.k)={u_k} v(xdut.xstart.ke)={u_ke} v(xdut.xstart.l1)={u_l1} v(xdut.xstart.l2)={u_l2} v(xdut.xstart.l3)={u_l3} v(xdut.xstart.l4)={u_l4} v(xdut.xstart.m)={u_m} v(xdut.xstart.nb)={u_nb} v(xdut.xstart.pu1)={u_pu1} v(xdut.xstart.pu2)={u_pu2} v(xdut.xstart.r)={u_r} v(xdut.xstart.run)={u_run} v(xdut.xstart.sd)={u_sd} v(xdut.xstart.str)={u_str} v(xdut.xstart.su)={u_su} v(xdut.xstart.sud)={u_sud} v(xdut.xstart.sun)={u_sun} v(xdut.xstart.t1)={u_t1} v(xdut.xstart.t2)={u_t2} v(xdut.xstart.t3)={u_t3} v(xdut.xstart.t4)={u_t4} v(xdut.xstart.stb)={u_stb} v(xdut.xstart.sfb)={u_sfb} v(xdut.xstart.fm)={u_fm} v(xdut.xstart.fe)={u_fe} v(xdut.xstart.fcn)={u_fcn} v(xdut.xstart.fob)={u_fob} v(xdut.xstart.fd)={u_fd} v(xdut.xstart.fz1)={u_fz1} v(xdut.xstart.fz2)={u_fz2} v(xdut.xstart.fi1)={u_fi1} v(xdut.xstart.fi2)={u_fi2} v(xdut.xstart.fi3)={u_fi3} v(xdut.xstart.fi4)={u_fi4} v(xdut.xstart.fi5)={u_fi5}
 
 .control
-save v(vref) v(xdut.vg) v(xdut.x) v(xdut.a) v(xdut.b) v(xdut.da) v(xdut.s) v(xdut.ta) v(xdut.tb) v(xdut.tc) v(xdut.vrt) v(xdut.cs) v(xdut.enl) v(xdut.mfh) v(xdut.mfl) v(xdut.xstart.cn) v(xdut.xstart.dd) v(xdut.xstart.dead) v(xdut.xstart.ens) v(xdut.xstart.k) v(xdut.xstart.ke) v(xdut.xstart.l1) v(xdut.xstart.l2) v(xdut.xstart.l3) v(xdut.xstart.l4) v(xdut.xstart.m) v(xdut.xstart.nb) v(xdut.xstart.pu1) v(xdut.xstart.pu2) v(xdut.xstart.r) v(xdut.xstart.run) v(xdut.xstart.sd) v(xdut.xstart.sdd) v(xdut.xstart.se) v(xdut.xstart.str) v(xdut.xstart.su) v(xdut.xstart.sud) v(xdut.xstart.sun) v(xdut.xstart.t1) v(xdut.xstart.t2) v(xdut.xstart.t3) v(xdut.xstart.t4) v(xdut.xstart.stb) v(xdut.xbias.sd) v(xdut.xbias.sdf) v(xdut.xbias.df) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s3a) v(xdut.xbias.s3b) v(xdut.xbias.s3c) v(xdut.xbias.g3) v(xdut.xbias.cf) v(xdut.xbias.st) v(xdut.xbias.stf) v(xdut.xbias.tf) v(xdut.xbias.sc) v(xdut.xbias.enh) v(xdut.xopamp.nla) v(xdut.xopamp.nlb) v(xdut.xopamp.lfa) v(xdut.xopamp.lfb) v(xdut.xopamp.n2s) v(xdut.xopamp.n2f) v(xdut.xopamp.zf) v(xdut.xopamp.z)
+save v(vref) v(xdut.vg) v(xdut.x) v(xdut.a) v(xdut.b) v(xdut.da) v(xdut.s) v(xdut.ta) v(xdut.tb) v(xdut.tc) v(xdut.vrt) v(xdut.cs) v(xdut.enl) v(xdut.mfh) v(xdut.mfl) v(xdut.xstart.cn) v(xdut.xstart.ens) v(xdut.xstart.k) v(xdut.xstart.ke) v(xdut.xstart.l1) v(xdut.xstart.l2) v(xdut.xstart.l3) v(xdut.xstart.l4) v(xdut.xstart.m) v(xdut.xstart.nb) v(xdut.xstart.pu1) v(xdut.xstart.pu2) v(xdut.xstart.r) v(xdut.xstart.run) v(xdut.xstart.sd) v(xdut.xstart.str) v(xdut.xstart.su) v(xdut.xstart.sud) v(xdut.xstart.sun) v(xdut.xstart.t1) v(xdut.xstart.t2) v(xdut.xstart.t3) v(xdut.xstart.t4) v(xdut.xstart.stb) v(xdut.xstart.sfb) v(xdut.xstart.fm) v(xdut.xstart.fe) v(xdut.xstart.fcn) v(xdut.xstart.fob) v(xdut.xstart.fd) v(xdut.xstart.fz1) v(xdut.xstart.fz2) v(xdut.xstart.fi1) v(xdut.xstart.fi2) v(xdut.xstart.fi3) v(xdut.xstart.fi4) v(xdut.xstart.fi5) v(xdut.xbias.sd) v(xdut.xbias.sdf) v(xdut.xbias.df) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s3a) v(xdut.xbias.s3b) v(xdut.xbias.s3c) v(xdut.xbias.g3) v(xdut.xbias.cf) v(xdut.xbias.st) v(xdut.xbias.stf) v(xdut.xbias.tf) v(xdut.xbias.sc) v(xdut.xbias.enh) v(xdut.xopamp.nla) v(xdut.xopamp.nlb) v(xdut.xopamp.lfa) v(xdut.xopamp.lfb) v(xdut.xopamp.n2s) v(xdut.xopamp.n2f) v(xdut.xopamp.zf) v(xdut.xopamp.z)
 
 * SETTLED STATE
 tran 10n 100u
@@ -34,7 +34,7 @@ foreach n vg x a b da s ta tb tc vrt cs enl mfh mfl
   let end_value = v(xdut.$n)[last]
   alterparam t_$n = $&end_value
 end
-foreach n cn dd dead ens k ke l1 l2 l3 l4 m nb pu1 pu2 r run sd sdd se str su sud sun t1 t2 t3 t4 stb
+foreach n cn ens k ke l1 l2 l3 l4 m nb pu1 pu2 r run sd str su sud sun t1 t2 t3 t4 stb sfb fm fe fcn fob fd fz1 fz2 fi1 fi2 fi3 fi4 fi5
   let end_value = v(xdut.xstart.$n)[last]
   alterparam u_$n = $&end_value
 end

@@ -43,33 +43,49 @@ xpm M M VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.5
 xps SU M VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpsc SU ENS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ start level in power-down
 
-* DEAD-CORE DETECTOR
-* A copy of the bank at an eighth of I0 against a sink of a quarter of the stack:
-* DD falls only when the bank carries under about a fifth of I0 (0.11 to 0.35 of I0
-* over the stack's estimated spread), which the running reference never does.
-xrdd VDDA SDD VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                  $ 800k, one eighth of a unit
-xpdd DD VG SDD VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ I0/8 copy
-xndd DD NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=7 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ a quarter of the stack
-xndc DD ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ dead in power-down
-xpdi DEAD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ inverter, minimum current
-xndi DEAD DD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ slow fall, a short dead pulse still flips the latch
+* FLOOR
+* A copy of the bank at a quarter of I0 feeds FM, a small copy of node A whose pnp
+* sits behind a resistor of R1's kind. FM crosses A once the bank carries 0.79 to 0.82
+* of I0 at -40 C, 0.72 to 0.74 at 27 C and 0.61 to 0.62 at 125 C over the process,
+* resistor and supply corners (1.21 to 1.55 times the dead-zone edge VBE1/R2), and lies
+* under A below that, dead zone included. While FM is under A, or both are under the
+* pair's range, FOB is low and a bounded current flows into X: the second stage then
+* pulls VG down at that current over Cc, as on an error, and nothing is stepped or left
+* on X when the floor lets go. It never pulls VG up.
+xrfb VDDA SFB VSSA sky130_fd_pr__res_high_po w=0.69 l=844                    $ 400k, four times P1's
+xpfb FM VG SFB VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58       $ I0/4 copy, P1's W/L
+xrf2 FM VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=9028                  $ 4.26M, R2's kind, 0.95 of four R2: FM under A in the dead zone
+xrf1 FM FE VSSA sky130_fd_pr__res_high_po w=0.69 l=2010                   $ 950k, R1's kind: the PTAT share of the floor
+xqf VSSA VSSA FE sky130_fd_pr__pnp_05v5_W3p40L3p40                         $ one unit, as Q1
+xnft FCN NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=2.0 pd=2.0       $ tail, half the stack
+xnfa FOB A FCN VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58        $ 8 um2 for offset
+xnfm FD FM FCN VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpfd FD FD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58         $ mirror load
+xpfo FOB FD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnz1 FOB NB FZ1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 4 nA: FOB low while A and FM are both under the pair's range
+xnz2 FZ1 NB FZ2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnz3 FZ2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpi1 FI1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ five in series, about 0.1 uA into X: VG falls at I/Cc
+xpi2 FI2 ENL FI1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpi3 FI3 ENL FI2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpi4 FI4 ENL FI3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpi5 FI5 ENL FI4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpis X FOB FI5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ on while FM is under A
 
 * LATCH
-* RUN high is the released state. EN low or a dead core pulls RUN low; the set is in
-* series with a switch that DEAD opens, so the reset wins.
+* RUN high is the released state. EN low presets it to the start state; a dead core
+* is left to the floor above, so nothing else resets it.
 xplr RUN STR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ weak cross-coupled pair
 xnlr RUN STR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpls STR RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnls STR RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnre RUN ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ preset by EN low
-xnrd RUN DEAD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ reset by a dead core
 xpsn SUN SU VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ slow rise, holds the start state for B and VREF
 xnsn SUN SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcsn SUN VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7                             $ 0.1 pF, set about 0.3 us after A
 xpsm SUD SUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnsm SUD SUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpse SE SUD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ set, beats the weak pair
-xpsd RUN DEAD SE VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ no set while dead
+xpse RUN SUD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ set, beats the weak pair
 * STB drives the start switches at full swing, so a half-set latch cannot throttle
 * the start drive into a state that holds A at the comparator's threshold.
 xnsb STB RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum buffer
@@ -95,7 +111,7 @@ xnss DA STB SD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 * when the start-up begins, so VG starts near the bank's onset, not at VDDA.
 xck K VSSA sky130_fd_pr__cap_mim_m3_1 w=45 l=45                          $ 4.1 pF, VG falls about 1.1 V at tt with the bank on VG
 xnkc K ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ empty in power-down
-xnkr K RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ and while running, ready for a restart
+xnkr K RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42     $ and while running, ready for the next EN rise
 xnke KE ENS K VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58        $ joined after EN rises
 xnks VG STB KE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58       $ and only while starting
 

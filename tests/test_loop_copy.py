@@ -30,3 +30,10 @@ def test_opening_is_at_the_op_amp_output():
     bench = (ROOT / "benches/loop.sp").read_text().lower()
     assert "vinj vgx vg dc 0 ac 1" in bench
     assert "iinj 0 vg dc 0 ac 0" in bench
+
+
+def test_deadzone_bench_copies_the_top():
+    # VG is held there from outside the IP, so the copy must be the top itself
+    bench = (ROOT / "benches/deadzone.sp").read_text().lower().splitlines()
+    copy = [fields for fields in instances(bench) if fields[0] not in ("xrfr", "xpfr")]
+    assert copy == top_wiring()

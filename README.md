@@ -32,7 +32,7 @@ VREF = R4 (3 I0 + I_NL)
 
 I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of the first-order bow. All resistors are res_high_po strips 0.69 um wide, so their temperature coefficient cancels in the ratios. Each cell's netlist in `cells/` gives the reason for every size beside the device. Design failures and their fixes are kept in the note Design failures, the mismatch budget in Mismatch, the reviews in Design review, the crossings table in Crossings and the longer runs that CI does not make (300 mismatch samples, VREF against supply at each corner; `make records`) in Records, all in `doc/`.
 
-The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank at 1.1 to 2.4 times I0. While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low or a dead-core detector (a copy of the bank at an eighth of I0 against a quarter of the start-up's own bias) put it back to start, so the reference restarts after a supply dip with EN tied to VDDA.
+The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank at 1.1 to 2.4 times I0. While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low puts it back to start. Beside it a floor guards the dead zone, where R2 carries all of the core current and the op-amp sees no error: a copy of the bank at a quarter of I0 feeds a small copy of node A (one pnp behind a resistor of R1's kind, over a resistor of R2's kind), and while that copy lies under node A (bank under 0.79 to 0.82 of I0 at -40 C, 0.72 to 0.74 at 27 C, 0.61 to 0.62 at 125 C) a bounded current of about 0.1 uA flows into X, so the second stage pulls VG down as it would on an error. The floor only ever pushes the bank up, holds it from the zero-current state as well, and so brings the reference back after a supply dip with EN tied to VDDA or a slide into the dead zone.
 
 MODE adds, by drain switches, a fast tail leg (0.4 to 2.2 uA) with fast load legs, and a fast MPD leg with fast second-stage legs, all at the load's and MPD's densities, so X stays at DA (within 2 mV) and VREF moves by under 0.3 mV with MODE once settled. In low-power mode a 1.2 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 55 kHz crossover; in fast mode switches whose two ends sit at one DC voltage bypass both. The legs still switch at once, so VREF steps by 70 to 134 mV at a MODE switch and recovers in 4 to 17 us; that row is open.
 
