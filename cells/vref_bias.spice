@@ -26,7 +26,6 @@ xndf DF MFH VG VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd
 * CORE MIRROR
 xr1 VDDA S1 VSSA sky130_fd_pr__res_high_po w=0.69 l=211                                         $ 100k, as MPD
 xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P1, I0 into A; 128 um2 for the core's offset
-xca A VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                             $ 2 pF: turns the core's right-half-plane zero (B slower than A) into a lead; fast margin at ss_cold
 xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P2, I0 into B; 128 um2; 0.85 % of VREF's spread at 32 um2
 xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211

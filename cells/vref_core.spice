@@ -172,8 +172,8 @@ xr2bb_23 R2BB_22 R2BB_23 VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
 xr2bb_24 R2BB_23 R2BB_24 VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
 xr2bb_25 R2BB_24 R2BB_25 VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
 xr2bb_26 R2BB_25 VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=35.47
-xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=32 l=32                     $ divider compensation, 2.1 pF: fast-mode margin at ff_hot
-xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc2a A TA sky130_fd_pr__cap_mim_m3_1 w=26 l=26                     $ divider compensation, 1.4 pF: fast margin at ss_cold with nothing else on A
+xc2b B TB sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * OUTPUT RESISTOR, TAPPED AT BETA
 xr4t_1 VREF R4T_1 VSSA sky130_fd_pr__res_high_po_0p69 l=34.72   $ R4 upper, 187.5k sets 0.6 V with 3 I0

@@ -82,7 +82,7 @@ xnls STR RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4
 xnre RUN ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ preset by EN low
 xpsn SUN SU VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ slow rise, holds the start state for B and VREF
 xnsn SUN SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcsn SUN VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7                             $ 0.1 pF, set about 0.3 us after A
+xcsn SUN VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4                             $ 35 fF, set about 0.5 us after A
 xpsm SUD SUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnsm SUD SUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpse RUN SUD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ set, beats the weak pair
@@ -102,7 +102,7 @@ xppe PU1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58
 xrpu PU1 PU2 VSSA sky130_fd_pr__res_high_po w=0.69 l=190                   $ 90k, about 12 uA into DA
 xnpr DA STB PU2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ stops with the start diode; wide for 0.2 V of drive at ss_cold
 xnxd X STB DA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58         $ tie, X follows DA within a few mV
-xnsd SD DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.6 pd=14.6        $ start diode, seven second-stage units, short to keep DA light
+xnsd SD DA VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58        $ start diode; W 12 holds the bank nearer I0 at tt and ff_hot
 xnss DA STB SD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ start diode switch
 
 
