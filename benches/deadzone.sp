@@ -26,14 +26,14 @@ cload vref 0 1p
 * DEAD-ZONE FORCE
 * A diode copy of P1 (its size and source resistor) carries 0.2 uA, about a fifth of I0,
 * so its gate is the VG at which the bank carries that much. A buffer drives VG to it
-* through 1 kOhm while FRC is high (60 to 65 us); the conductance ramps in 10 ns at each
+* through 10 Ohm while FRC is high (60 to 65 us); the conductance ramps in 10 ns at each
 * edge, so the let-go is a real edge and the bench element then draws nothing.
 xrfr vdda sfr 0 sky130_fd_pr__res_high_po w=0.69 l=211
 xpfr gfr gfr sfr vdda sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 ifr gfr 0 0.2u
 efr vfb 0 gfr 0 1
 vfrc frc 0 pwl(0 0 60u 0 60.01u 1 65u 1 65.01u 0)
-bfr vfb vg i = (v(vfb) - v(vg))*v(frc)/1k
+bfr vfb vg i = (v(vfb) - v(vg))*v(frc)/10
 
 .control
 save v(vref) v(frc) v(vg) v(vdda) v(xbias.s1) v(a) v(b)
