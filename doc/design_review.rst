@@ -168,3 +168,43 @@ These were found by simulating the first circuit at the corners and crossings na
      - low
      - Not entered: the kept circuit has no limiter in the tail; the fast tail's switch and the start boost switch are W 10 / L 0.5 in parallel. The tail keeps 0.114 V at ss_cold in fast mode.
      - tail_headroom at every corner.
+
+Review of the revision after the drawn core
+-------------------------------------------
+
+One reviewer with no part in the design read the specification, the revised plan and the landed cells and notes, and worked the wake, start and mode rules by hand; nothing was simulated in the review. Rows 26 to 30 are its five findings in its own order. The figures in the last two columns come from `signoff sim` runs of the final tree at tt, ss_cold and ff_hot, and the crossing runs of the note Crossings, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The wake budget was checked at the wrong corner: a two-pole loop at 0.5 MHz and 55 degrees has an envelope time constant of 0.44 us, and the fast crossover falls as 1/(T C), so a loop pinned at ss_cold is slowest at ff with high R and C at 125 C.
+     - high
+     - The fast loop was rebuilt for speed (first stage at ratio five with a fast-tail reference diode, 4.4 uA of fast tail): 467, 613 and 380 kHz at 62.7, 55.9 and 56.4 degrees at tt, ss_cold and ff_hot. The 0.45 MHz asked at ff with high R and C, 125 C is not reached; holding 55 degrees at ss_cold bounds it (note Design failures, "Fast loop to the wake budget's speed").
+     - phase_margin and settle_fast at every corner; the crossings table (loop and enable at ff with high R and C, 125 C). settle_fast stays pending at 6.4 us.
+   * - 27
+     - A bank held at 1.0 to 1.5 I0 and released from above sets VREF at the release to the held ratio times 0.6 V, and no hold source tracks I0 better than 1.7 : 1 over the corners.
+     - high
+     - Tried: a start that approaches I0 from below, driven by the floor with X tied to DA, in a behavioural and a transistor version. Neither woke faster than the latched start, because node A, charged only by P1's surplus over R2, and the taps then need 2 to 4 us before the loop can take over. The latched start is kept, with its held bank moved nearer I0 (start diode W 12); its release still comes from 0.38 to 1.09 V of VREF.
+     - settle_fast at every corner (pending); the probed phase table and the bound in Design failures, "Fast-mode wake to the phase budget".
+   * - 28
+     - A restart does not cure the slide into the dead zone at fs, -40 C, 1.98 V: the loop fell to about 0.2 I0 after a release at 1.07 I0, and a restart re-enters the same release.
+     - high
+     - A continuous floor (a copy of the bank against a small copy of node A with its own pnp and resistors of R1's and R2's kinds) replaces the dead-core detector and only ever pushes the bank up, at 0.61 to 0.82 of I0 over -40 to 125 C.
+     - The dead-zone bench (bank forced to about 0.2 I0 with EN high) with the project's rows deadzone_forced, deadzone_recover_lp, deadzone_recover_fast (pending) and deadzone_vref at every corner; enable at fs, -40 C, 1.98 V in the crossings table.
+   * - 29
+     - A restart trigger cannot tell a dead core from a MODE dip: VREF dips to 0.444 to 0.451 V at three crossings, about 0.74 I0 against an edge of 0.69 I0 at -40 C.
+     - medium
+     - No restart is left: the latch is preset by EN only, and the floor adds about 0.1 uA into X while the bank is under it, which limits a dip and cannot step anything.
+     - modestep at every corner (modestep_recover and mode_fall_settle met; the glitch rows pending) and the crossings table.
+   * - 30
+     - Cutting the tails' degeneration breaks the tail-to-MPD ratio, moving X - DA outside its 4 mV row and the fast-mode drift by about 14 ppm/C.
+     - medium
+     - The fast tail copies its own reference diode at its own degeneration (0.05 V), the low-power tail leaves S in fast mode, and every tail keeps its diode's ratio. X - DA is -3.8 to 2.2 mV over the three corners in both modes; tail headroom 0.134 V at ss_cold in fast mode.
+     - opamp_offset and tail_headroom at every corner, tc_typ and tc_corners; the crossings table.

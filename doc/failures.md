@@ -116,9 +116,9 @@ The start-up now holds its released state in a latch of two weak cross-coupled i
 - Fix: 500 kOhm from VG to the P3 gates and 4 pF from them to VDDA in low-power mode (corner near the crossover); in fast mode an NMOS shorts the resistor and a PMOS lets the capacitor's other plate float near VDDA, so VG is not loaded. The companion capacitor was retuned to W 22.5, because the 10 kHz rejection is a sharp cancellation (W 21 gave 23 dB, W 23 gave 29 dB at tt). The psrr bench now also runs fast mode, prints psrr_min_db (10 Hz to 10 MHz) and writes psrr_curve.dat. psrr_min_db is 7.7 to 10.1 dB in low-power and 6.2 to 7.0 dB in fast mode over the three corners; psrr_10k is 32.0 to 32.8 dB.
 
 ## Fast-mode ringing at cold (every change above, tt from -40 to 20 C, fast mode)
-- Failed: the tempco bench at tt gives 4391 ppm/C in fast mode: from -40 to 20 C VREF rings at 1.2 MHz between 0.7 and 1.5 V after enable and never settles. A MODE step from a settled low-power state at -40 C starts the same ringing.
-- Cause: not found yet. The small-signal margin there is 54 degrees at the settled point (63 degrees before). Landing the new core alone on the previous cells, or the new bias alone, is enough to start it; reverting the bank, the second stage, the pair, the P3 filter, the load degeneration or the fast MPD leg one at a time does not stop it, and neither do a 60 kOhm nulling resistor or a wider fast bypass switch. The previous cells settle there.
-- Open.
+- Failed: the tempco bench at tt gave 4391 ppm/C in fast mode: from -40 to 20 C VREF rang at 1.2 MHz between 0.7 and 1.5 V after enable and never settled. A MODE step from a settled low-power state at -40 C started the same ringing.
+- Cause: not found. The small-signal margin there was 54 degrees at the settled point (63 degrees before). Reverting the bank, the second stage, the pair, the P3 filter, the load degeneration or the fast MPD leg one at a time did not stop it, and neither did a 60 kOhm nulling resistor or a wider fast bypass switch.
+- Closed, not explained: it has not been seen since the loop-speed sizes below. On the tree of the previous landing, `signoff sim signoff/roan_vref.toml tempco --corner tt --at mode=1` gives 9.28 ppm/C with every one of the 34 transients from -40 to 125 C settled (VREF 0.6009 V near 27 C); the tempco and modestep rows of the CI run below hold it in both modes at every corner.
 
 ## Settling and drift after the offset, mismatch and ripple changes (every corner, enable and tempco)
 - Failed: low-power settling from enable is 46.9 us at ss_cold (24.1 us at ff_hot, 29.2 us at tt) against the 40 us row; fast-mode settling is 7.7 us at tt, 10.3 us at ss_cold and 7.9 us at ff_hot, slower than the previous 6.8 to 7.5 us. The low-power TC is 11.4 ppm/C at tt, 12.0 at ss_cold and 10.5 at ff_hot (previously 4.8 to 7.3); fast mode rings at cold, see above.
@@ -224,3 +224,53 @@ The plan asks 0.45 MHz or more at 50 degrees or more at ff with high R and C, 12
 - P3 filter in fast mode: the first replica that holds the capacitor's lower plate, an MPD copy at a fifth sunk by a second-stage unit on X, left the plate 97 mV (ss_cold) and 102 mV (ff_hot) above VG, because with the low-power tail off S in fast mode that unit no longer carries a fifth of MPD; its gate on X had also been worth 1.3 degrees at ss_cold (attempt 6 against attempt 7 at 4.5 uA: 955 kHz, 54.2 degrees). The replica is now a leg of the fast-tail reference's NMOS mirror into a copy of xpfr: 5.9 and -0.7 mV with a 1 uA leg (loop bench copies, settled); the kept leg is 0.5 uA.
 - Not met: the crossover at ff_highrc_hot is 407 kHz, not 450, with 75 degrees. Holding ss_cold at 55 degrees bounds it: at the same structure 4.6 uA gave 423 kHz there and 55.0 degrees at ss_cold, 5.0 uA 469 kHz and 50.9 degrees. What would lift it is a tail that rises with temperature while MPDF follows it (X - DA), or less lag at B and TB (the divider MIM on A's side smaller than B's: a 0.1 pF probe at TB gave +3 degrees and at TA -3 at ss_cold), a core change not tried.
 - Worsened and noted: low-power settling from enable at ff_hot rose from 18.6 to 25.9 us (row 40), and fast settling from enable at ss_cold from 10.9 to 11.3 us, where the landed start-up's release step (VREF to 0.81 V at 8 us) and the taps' recovery still set it. With the first replica the modestep glitch had grown to 172 to 201 mV (the plate 0.1 V off); with the final one it is 91.7, 108.8 and 72.3 mV at tt, ss_cold and ff_hot (row open at 6 mV), and mode_fall_settle fell from 28 to 33 us to 14 to 20 us.
+
+## Dead-zone floor (start-up, every corner, deadzone, enable, supplydip and supply)
+The floor replaces the dead-core detector: a copy of the bank at a quarter of I0 feeds FM, a small copy of node A (one pnp behind 950k of R1's kind, over 4.26M of R2's kind), and while FM lies under A a current of about 0.1 uA flows into X. Its position, from DC sweeps with VG forced at tt, ss with high R, ff with low R, fs and sf at 1.62 and 1.98 V, is 0.79 to 0.82 of I0 at -40 C, 0.72 to 0.74 at 27 C and 0.61 to 0.62 at 125 C, 1.21 to 1.55 times the dead-zone edge (0.656 I0 at -40 C). Its spread under mismatch was not measured; the mismatch rows cover it. The failures on the way, `signoff sim ... deadzone` and the benches named:
+- VG pulled through a resistor, switched by the start-up comparator (tt, low-power mode): VREF cycled between 0.43 and 0.48 V and never settled; fast-mode recovery was 5.75, 6.51 and 5.05 us at tt, ss_cold and ff_hot. The second pull-down (about 5 uA through 200 kOhm) followed SU, which lags node A by microseconds, so it kept pulling after A had risen; Cc kicked X 0.2 V under DA and the bank fell back under the replica, over and over. Fix: the floor drives a bounded current into X instead, and a standing sink of about 4 nA on FOB makes it act at zero current.
+- Strength of the current into X (fast mode, tt / ss_cold / ff_hot, before the loop changes): three L 19 devices in the stack (about 0.2 uA) gave 4.59 / 5.43 / 4.52 us, four gave 3.67 / 5.49 / 4.03 us, five (about 0.1 uA, kept) 3.72 / 5.52 / 3.75 us. While the bench holds VG, the current winds X up 55 to 240 mV above DA, and after the let-go the bank overshoots to 1.3 to 1.8 I0.
+- A 0.2 pF MIM from A to FM, so that FM follows A's steps: 4.83 / 5.70 / 3.23 us, and 9.83 us at fs, -40 C, 1.98 V. Not kept, better hot and worse at tt.
+- Comparator tail W 1 / L 4: idd_lp 7.751 uA at tt against 7.400 before, more than the detector's cost plus 0.3 uA. Fix: W 0.5 / L 4 (7.704 uA); the standing sink's offset then moves the floor up, so R1's copy went from 900k to 950k. Earlier positions at -40 C: 877k before the sink, 0.761 I0 (1.16 times the edge, too close); 500k, 0.854 I0 (too close to 0.9); 620k with the sink, 0.875 I0.
+- Met figures the floor worsened (before the loop changes): idd_lp +0.30 uA at tt, its cost; loop margins -0.10 to -0.16 degrees (32 um2 more gate on VG); supply-dip recovery 18.65 to 21.91 us at ss_cold in low-power mode, because the floor restarts a core from zero on 0.1 uA where the detector's reset used the kick and the 12 uA pull-up; startup 22.16 to 22.36 us at ss_cold in low-power mode and 4.02 to 4.16 us at ff_hot in fast mode; modestep_recover in fast mode 3.69 to 3.97 us at tt and 5.78 to 5.92 us at ff_hot. These last were not probed.
+- The dead-zone bench forced VG through 1 kOhm at first. With the faster fast loop below, the second stage held the bank at 0.98 I0 against it in fast mode (forced_ratio 0.98 at tt), so the bench never reached the dead zone; the row deadzone_forced caught it. The force now goes through 10 Ohm, and forced_ratio is 0.18 to 0.20 at every corner in both modes.
+- Still missed: recovery in fast mode, 4.70 / 6.21 / 3.99 us at tt / ss_cold / ff_hot on the final tree (row 4 us, pending). After the let-go node A climbs to its VBE within about 1 us and kicks both taps above their DC level through the divider MIMs; VREF then follows the taps' recovery, as after a wake (next entry). The floor's copy node FM lags A by about 1 us (4.26 MOhm against the resistor's own capacitance), so a bank released from above can slide through the floor before it acts.
+
+## Fast-mode wake to the phase budget (start-up, loop and core, tt, ss_cold, ff_hot, enable, fast mode)
+The row is 4 us; the previous landing gave 7.2, 10.9 and 6.3 us at tt, ss_cold and ff_hot. Phase tables below are probed copies of the enable deck that `signoff sim signoff/roan_vref.toml enable --corner C --at mode=1` writes, with the inner nodes saved (times from the EN edge). The plan's rules were a bank that approaches I0 from below, X and DA held while the start pulls VG, the start awake in 0.3 us, a let-go only with S, the pair and the taps at their working levels, nothing slow on VG, and a fast loop of 0.45 MHz or more at its slowest case.
+
+Attempt 1, a floor-driven start with X tied to DA (scratch copies, with a behavioural current comparator standing in for the floor: not product). The latch, kick and pull-up were removed; while the bank was under 0.85 I0 an NMOS pulled VG down, X was tied to DA and the fast tail fed S. VG reached the floor in 0.2 us at every corner, but:
+- with a smooth comparator the floor settled half on: its pull current did the second stage's work, X sat at 0.15 V against DA at 0.68 V, and VREF stayed at 0.503 to 0.514 V at every corner;
+- with 15 % hysteresis it let go at 0.3 us with node A at 0.09 V and re-engaged several times: 6.5, 8.2 and 6.2 us at tt, ss_cold and ff_hot. A is charged only by P1's surplus over R2, and X and DA had been dragged to -0.3 V by Cc, since a tie moves both together and only the pair's current lifts them;
+- with a mirrored pull-up into DA for Cc's displacement current, a 3 pF MIM switched onto each tap while pulling (so that the taps follow A at 0.4), and S pre-charged: 6.8, 8.1 and 6.9 us. The tap capacitors slowed A further, and S pre-charged high pushed the taps up through the pair's gate.
+
+Attempt 2, the same start on real devices: the floor's mini core and NMOS comparator (FOB) driving the VG pull-down (W 2 / L 1 over 60k or 100k), the displacement pull-up (an eighth of it, mirrored into DA), the X-DA tie and the tap capacitors; two L 19 devices in the bias stack. The comparator's copy node FM lags A by about 1 us, so the pull ran on: the bank reached 1.7 I0 (VREF 1.03 V at 1.25 us at tt) before the floor let go, and then cycled between the floor and the loop. 60k: 10.4 us at ss_cold, never settled at tt and ff_hot (VREF 0.72 to 0.74 V at 38 us); 100k: 7.8 and 11.4 us at tt and ss_cold, never settled at ff_hot. Not kept. The floor stays as a dead-zone guard only (previous entry).
+
+Attempt 3, the latched start reworked, on top of the faster loop (previous entry "Fast loop to the wake budget's speed"):
+- With the loop alone the wake was 7.3, 11.3 and 5.5 us. The loop recovered from the release in about 1.5 us, but at ss_cold the release came at 6.2 us: the loop's lead capacitor (2 pF from A to VSSA) starved node A, which is charged only by P1's current less R2's share. A scan of the kick (W 45, 60), the pull-up (90k, 57k), the set delay (W 7, W 4) and the bias stacks (five or three L 19 devices) moved ss_cold by 0.4 us at most (10.9 to 11.6 us), and the start diode (W 2.5 to W 7) and pull-up switch (W 4 to W 40) by under 0.5 us.
+- Without the lead capacitor the fast margin at ss_cold fell to 40.2 degrees; with the divider MIMs at W 26 (1.4 pF) in place of W 32 it is 55.9 degrees (613 kHz), and the wake 6.0, 6.3 and 7.1 us. MIMs at W 22 gave 59.6 degrees at ss_cold but 55.9 at tt with 368 kHz; at W 24, 28, 36 and 40 the wake was slower at one corner or more (up to 18.4 us at ss_cold with W 40). Kept: W 26.
+- Start diode W 12 in place of W 7 and the set-delay capacitor at W 4 (35 fF): 5.78, 6.39 and 4.65 us (kept). W 20 held the bank too low at ss_cold (7.9 to 8.2 us); without the delay capacitor 5.7, 6.3 and 4.5 us, not kept, since the set would then rest on the comparator alone, which fired on the kick before the taps settled in an earlier trial.
+
+Phase table of the kept circuit (previous landing in brackets):
+
+| phase | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VG after the kick, 0.1 us (working) | 0.81 V (0.61) [0.75] | 0.64 V (0.31) [0.61] | 1.07 V (0.97) [0.94] |
+| bank at half of I0 (VREF 0.3 V) | 0.78 us [1.03] | 1.54 us [2.14] | 0.34 us [0.22] |
+| comparator trips | 1.32 us [1.13] | 1.91 us [2.93] | 1.10 us [0.96] |
+| release | 1.74 us [1.62] | 2.65 us [3.90] | 1.38 us [1.34] |
+| VREF at release; lowest and highest after | 0.800; 0.591, 0.889 V | 0.379; 0.355, 0.824 V | 1.091; 0.593, 1.128 V |
+| taps at release (working) | 0.526 V (0.264) | 0.542 V (0.314) | 0.383 V (0.186) |
+| S at release (working) | 1.531 V (1.237) | 1.582 V (1.424) | 1.221 V (0.967) |
+| node A within 1 % | 2.60 us [3.36] | 3.92 us [5.18] | 2.18 us [3.05] |
+| taps within 5 mV | 4.11 us [4.45] | 4.84 us [6.79] | 3.39 us [3.75] |
+| VREF within 0.2 % | 5.78 us [7.24] | 6.38 us [10.89] | 4.65 us [6.25] |
+
+The bound, phase by phase at ss_cold, the slowest corner:
+- Bias and comparison: the comparator trips at 1.9 us, on stacks of five L 19 devices (about 110 nA). Two-device stacks wake in about 0.2 us but carry about 2.5 times the current, which low-power mode (7.70 of 8 uA at tt) cannot spare; three devices gained under 0.1 us.
+- Node A from below: A is charged by P1 less R2's share, so with the bank held at f I0 it needs at least R2 C_A ln(1/(1 - e/f)), where e is the dead-zone edge as a share of I0 (0.656 at -40 C). An AC probe at the loop bench's operating point (current into each node, 2 to 20 MHz, loop closed) gives C_A of 0.8 to 1.8 pF now and 3.2 to 4.7 pF with the lead capacitor. With R2 near 1.2 MOhm at high R and f = 0.9 that is about 2.0 us now and 6 us with the lead capacitor; the probed run reaches A within 1 % at 3.9 us.
+- Taps: each sits on about 270 kOhm with the MIM (1.4 pF) and the pair's gate (about 1.2 to 2.6 pF from the same AC probe at TA). When A jumps, the taps follow it through the MIM at about 0.7 of A instead of 0.4, because the pair's source follows its gate and the gate capacitance is bootstrapped; S then rises with them and the fast tail loses its headroom (S at 1.58 V against 1.62 V of supply at the release). They come within 5 mV at 4.8 us, 2.2 us after the release, a time constant near 1 us.
+- Loop: 613 kHz at 55.9 degrees at ss_cold (loop bench); from the release step (VREF 0.38 V, 37 % low) to 0.2 % that is about 1.5 us once the taps are back.
+- Sum: 1.9 us to the trip, 0.7 us set delay, 2.2 us of tap recovery and the loop's last 1.5 us overlapping it give the 6.4 us measured. From below, node A alone needs about 2 us and the loop's 10 % to 0.2 % another 1.7 us at the plan's 0.44 us envelope, so the row would need the start, the tap recovery and the comparison all inside 0.3 us. We have not found a start that holds the taps at their DC level through A's rise: MIMs to ground on the taps (attempt 1) slow A, and the compensation condition differs between a common-mode move (gate bootstrapped) and a differential one (gate loaded), so one MIM cannot serve both.
+- The row stays pending at 6.4 us, worst at ss_cold.
+
+Figures of met rows the changes above worsened (final tree against the previous landing, `signoff sim` at the three corners): low-power margin 60.5 to 54.8 degrees at tt and 55.2 to 51.7 at ff_hot (the smaller divider MIMs); settle_lp 18.6 to 27.2 us at ff_hot and 24.2 to 24.9 at tt; startup in low-power mode 22.2 to 29.0 us at ss_cold; supply-dip recovery in fast mode 4.4 to 10.3 us at ff_hot; modestep_recover in low-power mode 20.0 to 28.0 us at ff_hot; mode_rise_settle 4.29 to 4.73 us at tt (ss_cold 5.10 to 3.91); fast-mode supply current 12.0 to 27.3 uA at tt (the faster loop); idd_lp 7.40 to 7.70 uA at tt (the floor). Each row still holds.
