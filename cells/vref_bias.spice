@@ -4,13 +4,13 @@
 
 * EN AND MODE DECODE
 xinel ENL EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum, static inputs
-xipel ENL EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xipel ENL EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ L 0.5 for leakage: 0.4 pA at ff_hot, 145 nA at L 0.15
 xineh ENH ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xipeh ENH ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xipeh ENH ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel; EN to ENH 3 ns at ss_cold
 xinml MFL MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xipml MFL MODE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xipml MFL MODE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
 xinmh MFH MFL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
 
 * DIODE MPD, SUNK BY THE SECOND STAGE
 xrd VDDA SD VSSA sky130_fd_pr__res_high_po w=0.69 l=211                      $ 100k, 0.1 V at 1 uA
@@ -29,7 +29,10 @@ xp1 A VG S1 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64
 xr2 VDDA S2 VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp2 B VG S2 VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58     $ P2, I0 into B; 128 um2; 0.85 % of VREF's spread at 32 um2
 xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211
-xp3a VREF G3 S3A VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ P3, three units, 3 I0 into R4; P1's size, so the ratio holds over temperature
+xp3a VREF G3 S3A VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ P3, three units, 3 I0 into R4; P1's size
+* P3 sits at 0.91 to 1.27 V source-drain, P1 at VDDA - 0.1 V - VBE1: 0.18 V apart at
+* -40 C, 0.13 V the other way at 125 C. The ratio moves +0.05 to -0.04 % (0.4 to 0.5 mV
+* of VREF), linear in temperature, so it sits in the core's trimmed slope.
 xr3b VDDA S3B VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp3b VREF G3 S3B VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xr3c VDDA S3C VSSA sky130_fd_pr__res_high_po w=0.69 l=211
@@ -49,14 +52,15 @@ xrt VDDA ST VSSA sky130_fd_pr__res_high_po w=0.69 l=545                     $ 25
 xpt S VG ST VDDA sky130_fd_pr__pfet_01v8 w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd=13.38    $ 0.4 uA low power, gm of the pair
 xrtf VDDA STF VSSA sky130_fd_pr__res_high_po w=0.69 l=124.4                  $ 59k, 1.8 uA at MPD's 0.1 V
 xptf TF VG STF VDDA sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.352 ad=8.352 ps=58.18 pd=58.18  $ +1.8 uA fast
-xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, 18 mV, L 0.5 for leakage
+xpts S MFL TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ drain switch, L 0.5 for leakage; 5 to 89 mV, ss -40 C to ff 125 C
+* At ff_hot in fast mode xpts is 6 mV short of saturation (89 mV against its 95 mV vdsat).
 * While the start-up runs, the fast leg also feeds the tail in low-power mode, so S
 * is at its working level when the start-up releases; on 0.4 uA it took 19 us at ss_cold.
 xptb S STN TF VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6     $ start boost, as xpts
 
 * CURVATURE TAIL
-xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1697                     $ 800k, one eighth of a unit
-xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 125 nA; 0.12 V across it at ss_cold in both modes (enable, settled); L 2 adds 6 ppm/C
+xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1909                     $ 900k
+xpc CS VG SC VDDA sky130_fd_pr__pfet_01v8 w=3.5 l=4 as=1.015 ad=1.015 ps=7.58 pd=7.58      $ 0.12 to 0.13 I0: 108 to 162 nA over corners and temperature; 0.107 V across it at ss_cold, 1.62 V; L 2 adds 6 ppm/C
 
 * POWER-DOWN CLAMPS
 xpvg VG ENH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26     $ bank off, L 0.5 for leakage
