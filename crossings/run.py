@@ -21,6 +21,7 @@ BENCHES = [
     ("enable", "whole reference"),
     ("modestep", "mode legs"),
     ("supplydip", "vref_startup"),
+    ("deadzone", "vref_startup floor"),
 ]
 # The tempco bench (34 transients a mode) takes about 7 minutes a crossing in our first run, so
 # the curvature block's drift at the crossings is not in this table.
