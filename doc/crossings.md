@@ -24,165 +24,189 @@ of the sign-off run.
 
 | crossing | startup | startup_vref |
 |---|---|---|
-| ss_hot_low | 19.573 us met | 0.60132 V met |
-| ff_cold_high | 20.996 us met | 0.60128 V met |
-| sf_cold_low | 21.571 us met | 0.60034 V met |
-| sf_cold_high | 23.371 us met | 0.60034 V met |
-| sf_hot_low | 19.426 us met | 0.59966 V met |
-| sf_hot_high | 17.421 us met | 0.59979 V met |
-| fs_cold_low | 19.677 us met | 0.60224 V met |
-| fs_cold_high | 19.979 us met | 0.60223 V met |
-| fs_hot_low | 19.595 us met | 0.60153 V met |
-| fs_hot_high | 17.539 us met | 0.60175 V met |
-| ss_lowrc_cold | 17.514 us met | 0.60178 V met |
-| ff_highrc_hot | 24.178 us met | 0.60128 V met |
+| ss_hot_low | 28.172 us met | 0.60207 V met |
+| ff_cold_high | 18.053 us met | 0.60142 V met |
+| sf_cold_low | 25.444 us met | 0.60044 V met |
+| sf_cold_high | 18.339 us met | 0.60048 V met |
+| sf_hot_low | 26.657 us met | 0.60077 V met |
+| sf_hot_high | 25.646 us met | 0.60088 V met |
+| fs_cold_low | 24.744 us met | 0.60235 V met |
+| fs_cold_high | 18.281 us met | 0.60237 V met |
+| fs_hot_low | 28.769 us met | 0.60229 V met |
+| fs_hot_high | 26.783 us met | 0.60251 V met |
+| ss_lowrc_cold | 22.637 us met | 0.60188 V met |
+| ff_highrc_hot | 25.54 us met | 0.60204 V met |
 
 ## loop (vref_opamp)
 
 | crossing | phase_margin | loop_vref | loop_vref_op | opamp_offset | tail_headroom |
 |---|---|---|---|---|---|
-| ss_hot_low | 54.941 deg met | 0.60132 V met | 0.60132 V met | -0.38557 mV met | 0.53111 V met |
-| ff_cold_high | 54.108 deg met | 0.60127 V met | 0.60128 V met | -0.16834 mV met | 0.48689 V met |
-| sf_cold_low | 54.743 deg met | 0.60033 V met | 0.60034 V met | 2.3122 mV met | 0.084863 V missed |
-| sf_cold_high | 54.094 deg met | 0.60034 V met | 0.60034 V met | 0.40131 mV met | 0.43977 V met |
-| sf_hot_low | 54.774 deg met | 0.59966 V met | 0.59966 V met | -0.50845 mV met | 0.50716 V met |
-| sf_hot_high | 54.342 deg met | 0.59979 V met | 0.59979 V met | -1.687 mV met | 0.82222 V met |
-| fs_cold_low | 54.453 deg met | 0.60224 V met | 0.60224 V met | 1.5229 mV met | 0.15453 V met |
-| fs_cold_high | 54.064 deg met | 0.18509 V missed | 0.60223 V met | -1.71 mV met | 0.59178 V met |
-| fs_hot_low | 55.431 deg met | 0.60153 V met | 0.60153 V met | -0.80166 mV met | 0.58318 V met |
-| fs_hot_high | 55.406 deg met | 0.60175 V met | 0.60175 V met | -1.8608 mV met | 0.90165 V met |
-| ss_lowrc_cold | 52.106 deg met | 0.60178 V met | 0.60178 V met | 2.1791 mV met | 0.10045 V met |
-| ff_highrc_hot | 57.098 deg met | 0.60129 V met | 0.60128 V met | -1.931 mV met | 0.88484 V met |
+| ss_hot_low | 54.73 deg met | 0.60207 V met | 0.60206 V met | -0.87341 mV met | 0.55951 V met |
+| ff_cold_high | 54.399 deg met | 0.60142 V met | 0.60142 V met | -0.96577 mV met | 0.50461 V met |
+| sf_cold_low | 54.781 deg met | 0.60044 V met | 0.60044 V met | 2.7722 mV met | 0.10502 V met |
+| sf_cold_high | 54.185 deg met | 0.60048 V met | 0.60048 V met | -0.48784 mV met | 0.45998 V met |
+| sf_hot_low | 54.528 deg met | 0.60077 V met | 0.60077 V met | -0.86418 mV met | 0.53611 V met |
+| sf_hot_high | 54.501 deg met | 0.60089 V met | 0.60088 V met | -3.3907 mV met | 0.87089 V met |
+| fs_cold_low | 54.334 deg met | 0.60234 V met | 0.60235 V met | 1.6117 mV met | 0.17261 V met |
+| fs_cold_high | 54.173 deg met | 0.60237 V met | 0.60237 V met | -0.9742 mV met | 0.52885 V met |
+| fs_hot_low | 56.143 deg met | 0.60229 V met | 0.60229 V met | -1.5349 mV met | 0.60691 V met |
+| fs_hot_high | 56.128 deg met | 0.60253 V met | 0.60251 V met | -3.9476 mV met | 0.94385 V met |
+| ss_lowrc_cold | 50.374 deg met | 0.60188 V met | 0.60187 V met | 2.7486 mV met | 0.12111 V met |
+| ff_highrc_hot | 57.925 deg met | 0.60205 V met | 0.60204 V met | -4.1173 mV missed | 0.92837 V met |
 
 ## psrr (vref_bias)
 
 | crossing | psrr_10k | psrr_vref | psrr_vref_op | psrr_min |
 |---|---|---|---|---|
-| ss_hot_low | 68.695 dB met | 0.60132 V met | 0.60132 V met | 8.4485 dB met |
-| ff_cold_high | 49.321 dB met | 0.60127 V met | 0.60128 V met | 8.2124 dB met |
-| sf_cold_low | 42.306 dB met | 0.60033 V met | 0.60034 V met | 7.9388 dB met |
-| sf_cold_high | 49.982 dB met | 0.60034 V met | 0.60034 V met | 8.0746 dB met |
-| sf_hot_low | 56.793 dB met | 0.59966 V met | 0.59966 V met | 8.2396 dB met |
-| sf_hot_high | 52.448 dB met | 0.59979 V met | 0.59979 V met | 8.9243 dB met |
-| fs_cold_low | 48.691 dB met | 0.60224 V met | 0.60224 V met | 7.5038 dB met |
-| fs_cold_high | 49.842 dB met | 0.60223 V met | 0.60223 V met | 7.9982 dB met |
-| fs_hot_low | 49.828 dB met | 0.60153 V met | 0.60153 V met | 9.1836 dB met |
-| fs_hot_high | 51.882 dB met | 0.60175 V met | 0.60175 V met | 10.177 dB met |
-| ss_lowrc_cold | 45.691 dB met | 0.60178 V met | 0.60178 V met | 7.7129 dB met |
-| ff_highrc_hot | 46.106 dB met | 0.60129 V met | 0.60128 V met | 9.9226 dB met |
+| ss_hot_low | 38.04 dB met | 0.60206 V met | 0.60206 V met | 13.891 dB met |
+| ff_cold_high | 41.064 dB met | 0.60142 V met | 0.60142 V met | 15.301 dB met |
+| sf_cold_low | 35.108 dB met | 0.60044 V met | 0.60044 V met | 11.064 dB met |
+| sf_cold_high | 41.072 dB met | 0.60048 V met | 0.60048 V met | 15.403 dB met |
+| sf_hot_low | 38.634 dB met | 0.60077 V met | 0.60077 V met | 13.012 dB met |
+| sf_hot_high | 39.429 dB met | 0.60089 V met | 0.60088 V met | 13.944 dB met |
+| fs_cold_low | 38.736 dB met | 0.60234 V met | 0.60235 V met | 15.344 dB met |
+| fs_cold_high | 41.134 dB met | 0.60237 V met | 0.60237 V met | 15.217 dB met |
+| fs_hot_low | 36.052 dB met | 0.60229 V met | 0.60229 V met | 15.663 dB met |
+| fs_hot_high | 36.481 dB met | 0.60253 V met | 0.60251 V met | 17.019 dB met |
+| ss_lowrc_cold | 37.815 dB met | 0.60188 V met | 0.60187 V met | 9.8225 dB met |
+| ff_highrc_hot | 37.805 dB met | 0.60205 V met | 0.60204 V met | 16.731 dB met |
 
 ## enable (whole reference)
 
 | crossing | settle_fast | settle_lp | vref_typ | vref_corners |
 |---|---|---|---|---|
-| ss_hot_low | 8.7821 us missed | 25.195 us met | 0.60132 V met | 0.60132 V met |
-| ff_cold_high | 8.2895 us missed | 18.186 us met | 0.60127 V met | 0.60127 V met |
-| sf_cold_low | 9.5594 us missed | 19.826 us met | 0.60033 V met | 0.60033 V met |
-| sf_cold_high | 7.519 us missed | 18.011 us met | 0.60034 V met | 0.60034 V met |
-| sf_hot_low | 9.5007 us missed | 25.325 us met | 0.59966 V met | 0.59966 V met |
-| sf_hot_high | 8.5641 us missed | 24.879 us met | 0.59979 V met | 0.59979 V met |
-| fs_cold_low | 8.4284 us missed | 22.169 us met | 0.60224 V met | 0.60224 V met |
-| fs_cold_high | no result (exit 1: 1 rows in values.csv, 4 in table.md) | | | |
-| fs_hot_low | 8.7629 us missed | 25.224 us met | 0.60153 V met | 0.60153 V met |
-| fs_hot_high | 8.3011 us missed | 24.749 us met | 0.60175 V met | 0.60175 V met |
-| ss_lowrc_cold | 6.7159 us missed | 20.257 us met | 0.60178 V met | 0.60178 V met |
-| ff_highrc_hot | 10.693 us missed | 45.285 us missed | 0.60129 V met | 0.60129 V met |
+| ss_hot_low | 5.1978 us missed | 29.299 us met | 0.60206 V met | 0.60206 V met |
+| ff_cold_high | 5.8848 us missed | 22.903 us met | 0.60142 V met | 0.60142 V met |
+| sf_cold_low | 6.4999 us missed | 26.123 us met | 0.60044 V met | 0.60044 V met |
+| sf_cold_high | 5.7355 us missed | 23.3 us met | 0.60048 V met | 0.60048 V met |
+| sf_hot_low | 5.2751 us missed | 30.22 us met | 0.60077 V met | 0.60077 V met |
+| sf_hot_high | 4.5817 us missed | 28.97 us met | 0.60089 V met | 0.60089 V met |
+| fs_cold_low | 6.7731 us missed | 23.353 us met | 0.60235 V met | 0.60235 V met |
+| fs_cold_high | 5.2817 us missed | 22.534 us met | 0.60237 V met | 0.60237 V met |
+| fs_hot_low | 5.3144 us missed | 30.754 us met | 0.60229 V met | 0.60229 V met |
+| fs_hot_high | 4.3402 us missed | 28.883 us met | 0.60251 V met | 0.60251 V met |
+| ss_lowrc_cold | 5.9393 us missed | 22.722 us met | 0.60188 V met | 0.60188 V met |
+| ff_highrc_hot | 6.6087 us missed | 29.282 us met | 0.60205 V met | 0.60205 V met |
 
 ## modestep (mode legs)
 
 | crossing | modestep_vref | modestep_glitch | modestep_low | modestep_high | mode_rise_settle | mode_fall_settle | modestep_recover |
 |---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.60132 V met | 76.877 mV missed | 0.52446 V missed | 0.65296 V missed | 4.3419 us missed | 14.411 us met | 23.516 us met |
-| ff_cold_high | 0.60127 V met | 157.4 mV missed | 0.44387 V missed | 0.65155 V missed | 4.4549 us missed | 12.353 us met | 21.227 us met |
-| sf_cold_low | 0.60034 V met | 114.1 mV missed | 0.48624 V missed | 0.64136 V missed | 4.1552 us missed | 12.147 us met | 16.284 us met |
-| sf_cold_high | 0.60034 V met | 149.21 mV missed | 0.45113 V missed | 0.64931 V missed | 4.3452 us missed | 12.094 us met | 15.565 us met |
-| sf_hot_low | 0.59966 V met | 75.7 mV missed | 0.52433 V missed | 0.64883 V missed | 4.3794 us missed | 14.62 us met | 23.951 us met |
-| sf_hot_high | 0.59979 V met | 73.588 mV missed | 0.52656 V missed | 0.65092 V missed | 4.4189 us missed | 14.563 us met | 25.333 us met |
-| fs_cold_low | 0.60224 V met | 153.3 mV missed | 0.44894 V missed | 0.651 V missed | 4.4146 us missed | 12.149 us met | 16.942 us met |
-| fs_cold_high | no result (exit 1: 0 rows in values.csv, 7 in table.md) | | | | | | |
-| fs_hot_low | 0.60153 V met | 78.209 mV missed | 0.52334 V missed | 0.65413 V missed | 4.4696 us missed | 14.662 us met | 23.64 us met |
-| fs_hot_high | 0.60175 V met | 74.961 mV missed | 0.52683 V missed | 0.656 V missed | 4.5568 us missed | 14.607 us met | 24.189 us met |
-| ss_lowrc_cold | 0.60178 V met | 118.92 mV missed | 0.48286 V missed | 0.64697 V missed | 3.2434 us met | 8.5192 us met | 16.51 us met |
-| ff_highrc_hot | 0.60128 V met | 77.052 mV missed | 0.52421 V missed | 0.65147 V missed | 5.5456 us missed | 18.523 us met | 32.522 us met |
+| ss_hot_low | 0.60207 V met | 83.333 mV missed | 0.51836 V missed | 0.66282 V missed | 4.7257 us missed | 22.7 us met | 25.78 us met |
+| ff_cold_high | 0.60142 V met | 173.29 mV missed | 0.42808 V missed | 0.67541 V missed | 3.9527 us met | 16.077 us met | 16.467 us met |
+| sf_cold_low | 0.60044 V met | 81.103 mV missed | 0.51923 V missed | 0.64277 V missed | 3.2947 us met | 16.538 us met | 22.216 us met |
+| sf_cold_high | 0.60048 V met | 139.51 mV missed | 0.46094 V missed | 0.65571 V missed | 3.6574 us met | 16.138 us met | 18.197 us met |
+| sf_hot_low | 0.60077 V met | 81.569 mV missed | 0.5187 V missed | 0.66067 V missed | 4.7987 us missed | 22.732 us met | 26.021 us met |
+| sf_hot_high | 0.60088 V met | 70.944 mV missed | 0.53009 V missed | 0.66955 V missed | 4.7364 us missed | 22.902 us met | 27.702 us met |
+| fs_cold_low | 0.60235 V met | 118.1 mV missed | 0.48425 V missed | 0.64824 V missed | 3.4533 us met | 15.874 us met | 18.734 us met |
+| fs_cold_high | 0.60237 V met | 182.34 mV missed | 0.42 V missed | 0.67102 V missed | 3.8639 us met | 15.711 us met | 18.28 us met |
+| fs_hot_low | 0.6023 V met | 85.625 mV missed | 0.51623 V missed | 0.66394 V missed | 4.7309 us missed | 22.552 us met | 25.959 us met |
+| fs_hot_high | 0.60253 V met | 72.406 mV missed | 0.52992 V missed | 0.67357 V missed | 4.6801 us missed | 22.672 us met | 27.032 us met |
+| ss_lowrc_cold | 0.60188 V met | 81.359 mV missed | 0.52052 V missed | 0.64697 V missed | 3.511 us met | 13.821 us met | 19.767 us met |
+| ff_highrc_hot | 0.60204 V met | 72.74 mV missed | 0.5293 V missed | 0.66982 V missed | 4.2216 us missed | 25.499 us met | 25.076 us met |
 
 ## supplydip (vref_startup)
 
 | crossing | supplydip_vref | supplydip_recover |
 |---|---|---|
-| ss_hot_low | 0.60132 V met | 15.045 us met |
-| ff_cold_high | 0.60128 V met | 20.274 us met |
-| sf_cold_low | 0.60034 V met | 20.18 us met |
-| sf_cold_high | 0.60034 V met | 20.454 us met |
-| sf_hot_low | 0.59966 V met | 15.885 us met |
-| sf_hot_high | 0.59979 V met | 18.324 us met |
-| fs_cold_low | 0.60224 V met | 19.613 us met |
-| fs_cold_high | 0.60223 V met | 19.78 us met |
-| fs_hot_low | 0.60153 V met | 18.667 us met |
-| fs_hot_high | 0.60175 V met | 17.846 us met |
-| ss_lowrc_cold | 0.60178 V met | 15.069 us met |
-| ff_highrc_hot | 0.60128 V met | 25.255 us met |
+| ss_hot_low | 0.60206 V met | 22.265 us met |
+| ff_cold_high | 0.60142 V met | 15.726 us met |
+| sf_cold_low | 0.60044 V met | 13.705 us met |
+| sf_cold_high | 0.60048 V met | 12.623 us met |
+| sf_hot_low | 0.60077 V met | 23.161 us met |
+| sf_hot_high | 0.60088 V met | 23.991 us met |
+| fs_cold_low | 0.60235 V met | 12.195 us met |
+| fs_cold_high | 0.60237 V met | 13.421 us met |
+| fs_hot_low | 0.60229 V met | 21.933 us met |
+| fs_hot_high | 0.60251 V met | 23.729 us met |
+| ss_lowrc_cold | 0.60188 V met | 15.64 us met |
+| ff_highrc_hot | 0.60204 V met | 25.947 us met |
+
+## deadzone (vref_startup floor)
+
+| crossing | deadzone_forced | deadzone_recover_fast | deadzone_recover_lp | deadzone_vref |
+|---|---|---|---|---|
+| ss_hot_low | 0.20016 share met | 4.7195 us missed | 24.059 us met | 0.60206 V met |
+| ff_cold_high | 0.18691 share met | 8.5665 us missed | 16.09 us met | 0.60142 V met |
+| sf_cold_low | 0.18282 share met | 5.0406 us missed | 14.206 us met | 0.60044 V met |
+| sf_cold_high | 0.18371 share met | 4.1207 us missed | 12.849 us met | 0.60048 V met |
+| sf_hot_low | 0.20378 share met | 4.7162 us missed | 24.013 us met | 0.60077 V met |
+| sf_hot_high | 0.20424 share met | 4.4505 us missed | 22.31 us met | 0.60088 V met |
+| fs_cold_low | 0.18241 share met | 4.5206 us missed | 13.176 us met | 0.60235 V met |
+| fs_cold_high | 0.18383 share met | 7.9141 us missed | 16.107 us met | 0.60237 V met |
+| fs_hot_low | 0.20339 share met | 4.6281 us missed | 24.189 us met | 0.60229 V met |
+| fs_hot_high | 0.20407 share met | 4.3527 us missed | 21.981 us met | 0.60251 V met |
+| ss_lowrc_cold | 0.1533 share met | 3.9466 us met | 13.468 us met | 0.60188 V met |
+| ff_highrc_hot | 0.23601 share met | 4.2542 us missed | 23.68 us met | 0.60204 V met |
 
 The tempco bench is not run here: at 34 settled transients a mode it takes about
 7 minutes a crossing in our first run, so the drift of VREF at the crossings is not characterised.
 
 ## Misses
 
-- loop at sf_cold_low: tail_headroom 0.084863 V
-- loop at fs_cold_high: loop_vref 0.18509 V
-- enable at ss_hot_low: settle_fast 8.7821 us
-- enable at ff_cold_high: settle_fast 8.2895 us
-- enable at sf_cold_low: settle_fast 9.5594 us
-- enable at sf_cold_high: settle_fast 7.519 us
-- enable at sf_hot_low: settle_fast 9.5007 us
-- enable at sf_hot_high: settle_fast 8.5641 us
-- enable at fs_cold_low: settle_fast 8.4284 us
-- enable at fs_cold_high: no result (exit 1: 1 rows in values.csv, 4 in table.md)
-- enable at fs_hot_low: settle_fast 8.7629 us
-- enable at fs_hot_high: settle_fast 8.3011 us
-- enable at ss_lowrc_cold: settle_fast 6.7159 us
-- enable at ff_highrc_hot: settle_fast 10.693 us
-- enable at ff_highrc_hot: settle_lp 45.285 us
-- modestep at ss_hot_low: modestep_glitch 76.877 mV
-- modestep at ss_hot_low: modestep_low 0.52446 V
-- modestep at ss_hot_low: modestep_high 0.65296 V
-- modestep at ss_hot_low: mode_rise_settle 4.3419 us
-- modestep at ff_cold_high: modestep_glitch 157.4 mV
-- modestep at ff_cold_high: modestep_low 0.44387 V
-- modestep at ff_cold_high: modestep_high 0.65155 V
-- modestep at ff_cold_high: mode_rise_settle 4.4549 us
-- modestep at sf_cold_low: modestep_glitch 114.1 mV
-- modestep at sf_cold_low: modestep_low 0.48624 V
-- modestep at sf_cold_low: modestep_high 0.64136 V
-- modestep at sf_cold_low: mode_rise_settle 4.1552 us
-- modestep at sf_cold_high: modestep_glitch 149.21 mV
-- modestep at sf_cold_high: modestep_low 0.45113 V
-- modestep at sf_cold_high: modestep_high 0.64931 V
-- modestep at sf_cold_high: mode_rise_settle 4.3452 us
-- modestep at sf_hot_low: modestep_glitch 75.7 mV
-- modestep at sf_hot_low: modestep_low 0.52433 V
-- modestep at sf_hot_low: modestep_high 0.64883 V
-- modestep at sf_hot_low: mode_rise_settle 4.3794 us
-- modestep at sf_hot_high: modestep_glitch 73.588 mV
-- modestep at sf_hot_high: modestep_low 0.52656 V
-- modestep at sf_hot_high: modestep_high 0.65092 V
-- modestep at sf_hot_high: mode_rise_settle 4.4189 us
-- modestep at fs_cold_low: modestep_glitch 153.3 mV
-- modestep at fs_cold_low: modestep_low 0.44894 V
-- modestep at fs_cold_low: modestep_high 0.651 V
-- modestep at fs_cold_low: mode_rise_settle 4.4146 us
-- modestep at fs_cold_high: no result (exit 1: 0 rows in values.csv, 7 in table.md)
-- modestep at fs_hot_low: modestep_glitch 78.209 mV
-- modestep at fs_hot_low: modestep_low 0.52334 V
-- modestep at fs_hot_low: modestep_high 0.65413 V
-- modestep at fs_hot_low: mode_rise_settle 4.4696 us
-- modestep at fs_hot_high: modestep_glitch 74.961 mV
-- modestep at fs_hot_high: modestep_low 0.52683 V
-- modestep at fs_hot_high: modestep_high 0.656 V
-- modestep at fs_hot_high: mode_rise_settle 4.5568 us
-- modestep at ss_lowrc_cold: modestep_glitch 118.92 mV
-- modestep at ss_lowrc_cold: modestep_low 0.48286 V
+- loop at ff_highrc_hot: opamp_offset -4.1173 mV
+- enable at ss_hot_low: settle_fast 5.1978 us
+- enable at ff_cold_high: settle_fast 5.8848 us
+- enable at sf_cold_low: settle_fast 6.4999 us
+- enable at sf_cold_high: settle_fast 5.7355 us
+- enable at sf_hot_low: settle_fast 5.2751 us
+- enable at sf_hot_high: settle_fast 4.5817 us
+- enable at fs_cold_low: settle_fast 6.7731 us
+- enable at fs_cold_high: settle_fast 5.2817 us
+- enable at fs_hot_low: settle_fast 5.3144 us
+- enable at fs_hot_high: settle_fast 4.3402 us
+- enable at ss_lowrc_cold: settle_fast 5.9393 us
+- enable at ff_highrc_hot: settle_fast 6.6087 us
+- modestep at ss_hot_low: modestep_glitch 83.333 mV
+- modestep at ss_hot_low: modestep_low 0.51836 V
+- modestep at ss_hot_low: modestep_high 0.66282 V
+- modestep at ss_hot_low: mode_rise_settle 4.7257 us
+- modestep at ff_cold_high: modestep_glitch 173.29 mV
+- modestep at ff_cold_high: modestep_low 0.42808 V
+- modestep at ff_cold_high: modestep_high 0.67541 V
+- modestep at sf_cold_low: modestep_glitch 81.103 mV
+- modestep at sf_cold_low: modestep_low 0.51923 V
+- modestep at sf_cold_low: modestep_high 0.64277 V
+- modestep at sf_cold_high: modestep_glitch 139.51 mV
+- modestep at sf_cold_high: modestep_low 0.46094 V
+- modestep at sf_cold_high: modestep_high 0.65571 V
+- modestep at sf_hot_low: modestep_glitch 81.569 mV
+- modestep at sf_hot_low: modestep_low 0.5187 V
+- modestep at sf_hot_low: modestep_high 0.66067 V
+- modestep at sf_hot_low: mode_rise_settle 4.7987 us
+- modestep at sf_hot_high: modestep_glitch 70.944 mV
+- modestep at sf_hot_high: modestep_low 0.53009 V
+- modestep at sf_hot_high: modestep_high 0.66955 V
+- modestep at sf_hot_high: mode_rise_settle 4.7364 us
+- modestep at fs_cold_low: modestep_glitch 118.1 mV
+- modestep at fs_cold_low: modestep_low 0.48425 V
+- modestep at fs_cold_low: modestep_high 0.64824 V
+- modestep at fs_cold_high: modestep_glitch 182.34 mV
+- modestep at fs_cold_high: modestep_low 0.42 V
+- modestep at fs_cold_high: modestep_high 0.67102 V
+- modestep at fs_hot_low: modestep_glitch 85.625 mV
+- modestep at fs_hot_low: modestep_low 0.51623 V
+- modestep at fs_hot_low: modestep_high 0.66394 V
+- modestep at fs_hot_low: mode_rise_settle 4.7309 us
+- modestep at fs_hot_high: modestep_glitch 72.406 mV
+- modestep at fs_hot_high: modestep_low 0.52992 V
+- modestep at fs_hot_high: modestep_high 0.67357 V
+- modestep at fs_hot_high: mode_rise_settle 4.6801 us
+- modestep at ss_lowrc_cold: modestep_glitch 81.359 mV
+- modestep at ss_lowrc_cold: modestep_low 0.52052 V
 - modestep at ss_lowrc_cold: modestep_high 0.64697 V
-- modestep at ff_highrc_hot: modestep_glitch 77.052 mV
-- modestep at ff_highrc_hot: modestep_low 0.52421 V
-- modestep at ff_highrc_hot: modestep_high 0.65147 V
-- modestep at ff_highrc_hot: mode_rise_settle 5.5456 us
+- modestep at ff_highrc_hot: modestep_glitch 72.74 mV
+- modestep at ff_highrc_hot: modestep_low 0.5293 V
+- modestep at ff_highrc_hot: modestep_high 0.66982 V
+- modestep at ff_highrc_hot: mode_rise_settle 4.2216 us
+- deadzone at ss_hot_low: deadzone_recover_fast 4.7195 us
+- deadzone at ff_cold_high: deadzone_recover_fast 8.5665 us
+- deadzone at sf_cold_low: deadzone_recover_fast 5.0406 us
+- deadzone at sf_cold_high: deadzone_recover_fast 4.1207 us
+- deadzone at sf_hot_low: deadzone_recover_fast 4.7162 us
+- deadzone at sf_hot_high: deadzone_recover_fast 4.4505 us
+- deadzone at fs_cold_low: deadzone_recover_fast 4.5206 us
+- deadzone at fs_cold_high: deadzone_recover_fast 7.9141 us
+- deadzone at fs_hot_low: deadzone_recover_fast 4.6281 us
+- deadzone at fs_hot_high: deadzone_recover_fast 4.3527 us
+- deadzone at ff_highrc_hot: deadzone_recover_fast 4.2542 us

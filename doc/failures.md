@@ -176,6 +176,7 @@ Result with `signoff sim` at tt, ss_cold and ff_hot: settle_lp 28.5, 39.1 and 23
 - Failed: from the EN edge in fast mode at this crossing the start-up released at 3.5 us with VREF at 0.64 V, the loop then pulled the bank down past the pnps' conduction, and the reference stayed at VREF = 0.12 to 0.13 V with node A at 0.23 to 0.26 V until the end of the 120 us run (enable bench of `make crossings`, probed). The same crossing starts from a supply ramp and from the dip, and low-power mode starts there.
 - Cause: the bank then carries about a fifth of I0, inside the dead zone where R2 takes all the current and the op-amp sees no error, but above the dead-core detector's trip, so the latch stays released. The detector guards only the zero-current state.
 - Not mended. A restart on the comparator's output held for several microseconds (A far below the replica) is the next step; an earlier timer of that kind broke the AC operating point of the loop and supply benches, which now start from every inner node of the settled transient. Listed in signoff/pending.
+- Mended since by the dead-zone floor (below): from EN in fast mode at this crossing VREF settles at 0.6024 V in 5.3 us (`make crossings`, final tree); the floor lifts a bank that slides under it.
 
 ## Op-amp offset for the model (model bench, every corner, both modes)
 - Failed: the first offset bench closed the op-amp's loop with a bench servo on node B and took one operating point per temperature. Newton often ended on a false state (VA - VB of 0.1 to 0.3 V with the amplifier saturated, or no solution at all), and with the start-up in the bench it took minutes a point.
@@ -274,3 +275,7 @@ The bound, phase by phase at ss_cold, the slowest corner:
 - The row stays pending at 6.4 us, worst at ss_cold.
 
 Figures of met rows the changes above worsened (final tree against the previous landing, `signoff sim` at the three corners): low-power margin 60.5 to 54.8 degrees at tt and 55.2 to 51.7 at ff_hot (the smaller divider MIMs); settle_lp 18.6 to 27.2 us at ff_hot and 24.2 to 24.9 at tt; startup in low-power mode 22.2 to 29.0 us at ss_cold; supply-dip recovery in fast mode 4.4 to 10.3 us at ff_hot; modestep_recover in low-power mode 20.0 to 28.0 us at ff_hot; mode_rise_settle 4.29 to 4.73 us at tt (ss_cold 5.10 to 3.91); fast-mode supply current 12.0 to 27.3 uA at tt (the faster loop); idd_lp 7.40 to 7.70 uA at tt (the floor). Each row still holds.
+
+## Ramped first-stage change at a MODE switch (bias and op-amp, tt, modestep, scratch)
+- Tried: the gates of the first stage's mode switches (the fast and low-power tail switches and the fast load-leg switches) driven through an RC of 1 us and of 3 us, the second-stage and MPD legs still switching at once. A scratch copy of the modestep deck at tt with an ideal resistor and capacitor on each gate, low-power start; the taps' impedances were not balanced.
+- Failed: the glitch rose from 79.7 mV to 380 mV (1 us) and 428 mV (3 us), with VREF from 0.23 to 1.03 V: while the first stage ramps, the second stage and MPD already run at the new mode's density, so X leaves DA for the length of the ramp. Not kept; the row stays open.
