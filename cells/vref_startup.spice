@@ -96,7 +96,8 @@ xpsl STN STB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=
 * BOUNDED PULL-UP
 * While starting, X is tied to DA and a start diode sits beside the load, so the
 * second stage sinks I_pu times its own width over the start diode's: the bank then
-* settles at 1.1 to 2.4 I0 over the corners, in both modes, instead of running away.
+* settles at 0.6 to 1.8 I0 over the corners in fast mode (VREF just before the release)
+* instead of running away.
 * There the start diode carries I_pu, so STB removes both at once and DA stays put.
 xppe PU1 ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ off in power-down
 xrpu PU1 PU2 VSSA sky130_fd_pr__res_high_po w=0.69 l=190                   $ 90k, about 12 uA into DA

@@ -30,7 +30,7 @@ Every figure in this sheet is untrimmed: no device, resistor or current is adjus
 |---|---|---|---|---|---|
 | 0 | any | power-down | see ipd below (stretch row, 20 nA) | - | start-up latch preset, VREF at VSSA |
 | 1 | 0 | low-power | see idd_lp below (8 uA limit) | see settle_lp (40 us limit) | op-amp tail 0.4 uA, 1.2 MOhm nulling resistor, filter on the P3 gates |
-| 1 | 1 | fast | see idd_fast below (40 uA limit) | see settle_fast (4 us limit, open) | tail 2.2 uA with fast load and MPD legs |
+| 1 | 1 | fast | see idd_fast below (40 uA limit) | see settle_fast (4 us limit, open) | tail 4.4 uA from its own reference diode, with fast load, second-stage and MPD legs |
 
 A MODE change while EN is high does not restart the reference: the start-up latch stays released. VREF still steps at the switch (row modestep_glitch, open) and recovers within the settling figures below. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
 

@@ -244,7 +244,23 @@ Attempt 1, a floor-driven start with X tied to DA (scratch copies, with a behavi
 - with 15 % hysteresis it let go at 0.3 us with node A at 0.09 V and re-engaged several times: 6.5, 8.2 and 6.2 us at tt, ss_cold and ff_hot. A is charged only by P1's surplus over R2, and X and DA had been dragged to -0.3 V by Cc, since a tie moves both together and only the pair's current lifts them;
 - with a mirrored pull-up into DA for Cc's displacement current, a 3 pF MIM switched onto each tap while pulling (so that the taps follow A at 0.4), and S pre-charged: 6.8, 8.1 and 6.9 us. The tap capacitors slowed A further, and S pre-charged high pushed the taps up through the pair's gate.
 
+Phase table of attempt 1 with hysteresis (last let-go is the floor's last release; times from the EN edge):
+
+| corner | bank at half of I0 | last let-go | node A within 1 % | taps within 5 mV | VREF within 0.2 % |
+|---|---|---|---|---|---|
+| tt | 0.38 us | 2.40 us | 3.42 us | 4.49 us | 6.50 us |
+| ss_cold | 0.43 us | 3.38 us | 4.30 us | 5.85 us | 8.16 us |
+| ff_hot | 0.39 us | 1.94 us | 3.54 us | 3.64 us | 6.20 us |
+
 Attempt 2, the same start on real devices: the floor's mini core and NMOS comparator (FOB) driving the VG pull-down (W 2 / L 1 over 60k or 100k), the displacement pull-up (an eighth of it, mirrored into DA), the X-DA tie and the tap capacitors; two L 19 devices in the bias stack. The comparator's copy node FM lags A by about 1 us, so the pull ran on: the bank reached 1.7 I0 (VREF 1.03 V at 1.25 us at tt) before the floor let go, and then cycled between the floor and the loop. 60k: 10.4 us at ss_cold, never settled at tt and ff_hot (VREF 0.72 to 0.74 V at 38 us); 100k: 7.8 and 11.4 us at tt and ss_cold, never settled at ff_hot. Not kept. The floor stays as a dead-zone guard only (previous entry).
+
+Phase table of attempt 2 with 100k:
+
+| corner | bank at half of I0 | last let-go | node A within 1 % | taps within 5 mV | VREF within 0.2 % |
+|---|---|---|---|---|---|
+| tt | 0.59 us | 2.03 us | 3.25 us | 3.60 us | 7.77 us |
+| ss_cold | 1.08 us | 4.16 us | 5.26 us | 6.17 us | 11.39 us |
+| ff_hot | 0.44 us | cycling | - | - | not settled (VREF 0.722 V at 38 us) |
 
 Attempt 3, the latched start reworked, on top of the faster loop (previous entry "Fast loop to the wake budget's speed"):
 - With the loop alone the wake was 7.3, 11.3 and 5.5 us. The loop recovered from the release in about 1.5 us, but at ss_cold the release came at 6.2 us: the loop's lead capacitor (2 pF from A to VSSA) starved node A, which is charged only by P1's current less R2's share. A scan of the kick (W 45, 60), the pull-up (90k, 57k), the set delay (W 7, W 4) and the bias stacks (five or three L 19 devices) moved ss_cold by 0.4 us at most (10.9 to 11.6 us), and the start diode (W 2.5 to W 7) and pull-up switch (W 4 to W 40) by under 0.5 us.
