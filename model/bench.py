@@ -24,8 +24,10 @@ OFFSET_COARSE = (-0.0005, 0.0005, 5e-6)
 OFFSET_FINE = (20e-6, 0.2e-6)
 # Without HSPICE compatibility (ngbehavior=hsa): with it, Newton needs gmin stepping at
 # most points of the offset sweeps, 21 s a crossing against 1 s, for the same crossing
-# within 0.2 uV at tt (-40 C, 1.62 V).
-OFFSET_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+# within 0.2 uV at tt (-40 C, 1.62 V); and at most operating points of the curvature deck,
+# where the fast-tail reference chain floats in low-power mode (4 min against 12 s at tt,
+# currents within 15 pA).
+PLAIN_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
 SUPPLIES = [1.62, 1.8, 1.98]
 # core bench: node voltage sweep, V
 CORE_SWEEP = (0.25, 1.0, 0.001)
@@ -191,7 +193,7 @@ def curvature_bench(core):
                         "let i1 = i(vnl)", "let i2 = i(vss2)", "let ip1 = i(va)", "let ip2 = i(vb)",
                         "let ip3 = i(vref)", "let vcs = v(cs)",
                         "wrdata curvature.dat temperature supply i1 i2 ip1 ip2 ip3 vcs", "destroy all"]
-    folder = run_deck("curvature", circuit("curvature"), control)
+    folder = run_deck("curvature", circuit("curvature"), control, start_up=PLAIN_SPICEINIT)
     table = read_table(folder / "curvature.dat")
     result = {"vrt": vrt}
     for name in ("k2", "k3", "kc", "cs"):
@@ -251,7 +253,7 @@ def offset_bench(core, curvature, mode):
             f"dc vdiff {high} {low} {-step}", "let ia = i(va)",
             f"let temperature = ia*0 + {temp}", f"let supply = ia*0 + {vdd}",
             f"wrdata offset{mode}_coarse.dat temperature supply ia", "destroy all"]
-    folder = run_deck(f"offset{mode}_coarse", circuit("offset"), control, start_up=OFFSET_SPICEINIT)
+    folder = run_deck(f"offset{mode}_coarse", circuit("offset"), control, start_up=PLAIN_SPICEINIT)
     coarse = read_table(folder / f"offset{mode}_coarse.dat")
     centres = [coarse_crossing(coarse, temp, vdd) for s, vdd, index, temp in points]
 
@@ -264,7 +266,7 @@ def offset_bench(core, curvature, mode):
             # one row a point
             "setplot new", "let vd = $vd", f"let temperature = {temp}", f"let supply = {vdd}",
             f"wrdata offset{mode}.dat temperature supply vd", "destroy all"]
-    folder = run_deck(f"offset{mode}", circuit("offset"), control, start_up=OFFSET_SPICEINIT)
+    folder = run_deck(f"offset{mode}", circuit("offset"), control, start_up=PLAIN_SPICEINIT)
     table = read_table(folder / f"offset{mode}.dat")
     check_points(table, points)
     if np.max(np.abs(table["vd"] - np.array(centres))) > span:

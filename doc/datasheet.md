@@ -176,13 +176,13 @@ The drawn core (`make layout-png`):
 
 ## Longer records
 
-Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). Both were made before the op-amp's supply companion went from W 22.5 to W 22, a capacitor that moves no DC figure; the supply-rejection bench was run again at the twelve crossings after that change (Design failures, "Fast-mode supply rejection at ss_cold": psrr_10k 36.0 to 41.4 dB, psrr_min 8.6 to 11.0 dB fast and 13.0 to 17.8 dB low-power).
+Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). The crossings were run again on the cells of this sheet. The two records were made on the cells of the previous release, before the faster fast loop, the dead-zone floor, the re-centred curvature tail and the smaller divider MIMs, and were not run again; the low-power op-amp, the core's DC sizes and the mirror they sample are unchanged, but the curvature tail and pair are not, so their figures are of the earlier cells.
 
 | record | command | result |
 |---|---|---|
 | mismatch, 300 samples, tt, 27 C, low-power | `make mismatch-300` | sigma/mean 1.696 % (limit 2 %), VREF 0.5701 to 0.6275 V; the first 30 samples give CI's 1.787 % |
 | VREF against supply, 1.62 to 1.98 V, each corner and mode | `make supply-sweep` | line regulation -0.016 to +0.40 mV/V; the run at ff_hot exits 1 because its low-power supply current (8.43 uA at 1.98 V, 125 C) is above the 8 uA that the specification states at tt and 27 C only |
-| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | three listed misses: a half-on state from EN in fast mode at fs, -40 C, 1.98 V; the op-amp tail at 0.085 V at sf, -40 C, 1.62 V; low-power settling of 45.3 us at ff with high R and C, 125 C |
+| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | fast settling from EN (4.3 to 6.8 us) and from the dead zone (3.9 to 8.6 us) and the MODE-switch rows are missed at every crossing, as at the locked corners; X - DA is -4.12 mV at ff with high R and C, 125 C (row 4 mV); every other row holds, VREF settles from EN in fast mode at fs, -40 C, 1.98 V (5.3 us, no half-on state) and low-power settling at ff with high R and C, 125 C is 29.3 us |
 
 ## Not characterised
 

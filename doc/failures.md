@@ -295,3 +295,7 @@ Figures of met rows the changes above worsened (final tree against the previous 
 ## Ramped first-stage change at a MODE switch (bias and op-amp, tt, modestep, scratch)
 - Tried: the gates of the first stage's mode switches (the fast and low-power tail switches and the fast load-leg switches) driven through an RC of 1 us and of 3 us, the second-stage and MPD legs still switching at once. A scratch copy of the modestep deck at tt with an ideal resistor and capacitor on each gate, low-power start; the taps' impedances were not balanced.
 - Failed: the glitch rose from 79.7 mV to 380 mV (1 us) and 428 mV (3 us), with VREF from 0.23 to 1.03 V: while the first stage ramps, the second stage and MPD already run at the new mode's density, so X leaves DA for the length of the ramp. Not kept; the row stays open.
+
+## Curvature deck under HSPICE compatibility (model bench, every corner; CI time)
+- Failed: the whole CI script took 1813 s on 8 cores, over its 30 minutes, with the planted curvature fault alone at 17 min: each model run spent about 4 of its 6 minutes in the curvature deck (vref_bias with vref_curv, every node forced), whose operating points needed gmin stepping at almost every point under signoff's start-up file (`ngbehavior=hsa`), since the fast-tail reference chain floats in low-power mode.
+- Fix: the curvature deck runs with the model bench's own start-up file, as the offset decks already did: 12 s against about 4 minutes at tt. Its currents agree within 15 pA and its last column within 12 uV (the CI run's deck rerun both ways at tt, low-power mode), and the model's gap moved by at most 10 uV (`signoff sim ... model --corner tt,ff_hot --at mode=0,1`: 0.458, 0.035, 0.608 and 0.021 mV against 0.459, 0.035, 0.599 and 0.031 in the CI run).
