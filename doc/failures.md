@@ -299,3 +299,16 @@ Figures of met rows the changes above worsened (final tree against the previous 
 ## Curvature deck under HSPICE compatibility (model bench, every corner; CI time)
 - Failed: the whole CI script took 1813 s on 8 cores, over its 30 minutes, with the planted curvature fault alone at 17 min: each model run spent about 4 of its 6 minutes in the curvature deck (vref_bias with vref_curv, every node forced), whose operating points needed gmin stepping at almost every point under signoff's start-up file (`ngbehavior=hsa`), since the fast-tail reference chain floats in low-power mode.
 - Fix: the curvature deck runs with the model bench's own start-up file, as the offset decks already did: 12 s against about 4 minutes at tt. Its currents agree within 15 pA and its last column within 12 uV (the CI run's deck rerun both ways at tt, low-power mode), and the model's gap moved by at most 10 uV (`signoff sim ... model --corner tt,ff_hot --at mode=0,1`: 0.458, 0.035, 0.608 and 0.021 mV against 0.459, 0.035, 0.599 and 0.031 in the CI run).
+
+## Curvature tail and pair re-centred (bias and vref_curv, every corner, tempco)
+- Failed: after the mismatch resizing the curvature tail carried 134 to 154 nA at tt, not the 125 nA of its comment, and the box drift was 9.55 / 9.28 ppm/C (low power / fast) at tt, 10.2 at worst. A trial with the tail at W 3.6, 900 kOhm and the pair at 1.4 : 1 (xmc1 W 28) gave 3.46 / 2.76 at tt, 3.72 / 3.29 at ss_cold, 4.65 / 3.07 at ff_hot (`signoff sim signoff/roan_vref.toml tempco --corner C --at mode=M`, cells of the previous landing).
+- Tried: sensitivities from copies of the tempco decks (xpc W 3.9: 5.47 / 3.86, 5.67 / 3.57, 6.68 / 4.46; xmc1 W 34: 9.7 to 13.0 everywhere) and a linear fit over the six cases. xpc W 3.36 with xmc1 W 28.6 gave 2.84 / 3.41, 3.33 / 3.87, 3.83 / 3.38 (tempco bench), but low-power settling from EN at ff_hot rose from 18.6 to 22.0 us: xmc1's larger gate on the TC tap lets VREF undershoot to -1.34 mV after the overshoot, outside the 1.2 mV band (-0.88 mV before). Not kept. The same ratio with xmc2 narrower (W 14, xpc W 3.36) gave 3.05 / 4.11, 2.68 / 4.10, 3.77 / 4.38. Not kept.
+- Fix: xpc W 3.5 over 900 kOhm, xmc2 W 14.3 (1.4 : 1 with xmc1 W 20): 3.00 / 3.65 at tt, 3.03 / 4.10 at ss_cold, 3.85 / 3.92 at ff_hot on the cells of the previous landing, and 2.93 / 3.69, 3.10 / 3.39, 4.28 / 3.95 with the faster loop, the floor and the smaller divider MIMs (`signoff sim ... tempco --corner tt,ss_cold,ff_hot --at mode=0,1`). The fit puts the best shared sizes near 3.9 to 4.0 ppm/C at the worst corner: in fast mode VREF falls 0.33 to 0.39 mV from 90 to 125 C, while in low-power mode the hot end is held up (the start-up's off switches leak into DA and X when hot), so the two modes pull the sizes apart.
+- Worse than before, from the same change: xpc's headroom at ss_cold, 1.62 V, -40 C is 0.107 V (0.118 V before; vdsat 0.066 V); fast settling from EN at ff_hot 6.48 us (6.25 before, previous cells); fast margin at ff_hot 51.91 degrees (52.09 before, previous cells), since xmc2's smaller gate unloads the VRT tap; the MODE glitch at tt, low-power start, 98.70 mV (97.90 before, previous cells). In the low-power tempco runs at ff_hot neighbouring points scatter by 30 to 50 uV (VREF steps by tens of uV at random times in a 100 us transient at 110 C); the cause was not found.
+
+## Decoder leakage (bias, ff_hot)
+- Failed: the EN and MODE decoder PMOS (W 0.84 / L 0.15) leaked 144.8 nA each at ff, 125 C, 1.98 V while running, two at a time in either mode.
+- Fix: L 0.5, 0.40 pA. EN to ENH at ss_cold, -40 C, 1.62 V is 3.0 ns (2.3 ns at L 0.15). On the cells of the previous landing: supply current at ff_hot 8.43 to 8.13 uA (low power) and 13.32 to 13.01 uA (fast); power-down current 1.07 to 0.59 nA at tt and 12.5 to 6.3 nA at ff_hot.
+
+## P3 ratio over temperature (bias, every corner)
+- Not mended: P3 sits 0.18 V above P1 in source-drain voltage at -40 C and 0.13 V below at 125 C, and the ratio moves +0.05 to -0.04 % (0.38 to 0.54 mV of VREF over the corners). It is linear in temperature to 10 uV, so it lies in the slope that R2 is set for; removing it would need R2 set again in the drawn core, and a cascode would take a bias branch (low-power current, 7.70 of 8 uA at tt) and add a pole at A and B.
