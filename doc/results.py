@@ -32,6 +32,8 @@ ROWS = [
     ("mode_fall_settle", "settling after MODE falls"),
     ("modestep_recover", "settling after 1 us of EN low"),
     ("supplydip_recover", "settling after a dip of VDDA to 0.9 V"),
+    ("deadzone_recover_fast", "recovery from the dead zone, fast"),
+    ("deadzone_recover_lp", "recovery from the dead zone, low-power"),
     ("mismatch_start_samples", "mismatch samples from zero current, -40 to 125 C"),
     ("opamp_offset", "op-amp systematic offset X - DA"),
     ("tail_headroom", "op-amp tail source-drain voltage"),

@@ -46,42 +46,44 @@ A Python model (`model/roan_vref_model.py`) gives VREF against temperature, supp
 
 ## Results
 
-All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree at commit 58bc8a3, the tree before the documents were written from it (21 min 3 s of wall time on 8 cores for the whole CI script, 10 min 40 s of it for the planted faults). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table, the datasheet's tables and the plots are made by `make doc` (`doc/results.py`, `doc/datasheet.py` and `doc/plots.py`) from that run's spec folder. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at each corner with its margin, the model's parameters, the noise estimate and the area.
+All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree at commit 710a06b, the tree before the documents were written from it (16 min of wall time on 8 cores for the whole CI script, 6 min 35 s of it for the planted faults). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table, the datasheet's tables and the plots are made by `make doc` (`doc/results.py`, `doc/datasheet.py` and `doc/plots.py`) from that run's spec folder. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at each corner with its margin, the model's parameters, the noise estimate and the area.
 
 <!-- results: made by doc/results.py -->
 | figure | limit | tt low-power | tt fast | worst over corners | source | status |
 |---|---|---|---|---|---|---|
-| settled VREF | >= 0.594 and <= 0.606 V | 0.6009 | 0.6009 | 0.6009 | extracted core | met |
-| box-method TC | <= 20 ppm/C | 9.546 | 9.279 | 9.546 | extracted core | met |
-| box-method TC, every corner | <= 40 ppm/C | 9.546 | 9.279 | 10.22 | extracted core | met |
-| box-method TC, stretch | <= 12 ppm/C | 9.546 | 9.279 | 9.546 | extracted core | stretch, met |
-| mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | - | - | 0.01787 | extracted core | met |
-| settling from EN, fast | <= 4 us | - | 7.248 | 10.89 | extracted core | open |
-| settling from EN, low-power | <= 40 us | 24.23 | - | 27.66 | extracted core | met |
-| start-up from a supply ramp | <= 40 us | 19.58 | 6.957 | 22.16 | extracted core | met |
-| loop phase margin | >= 50 deg | 60.51 | 57.11 | 52.09 | extracted core | met |
-| supply rejection at 10 kHz | >= 30 dB | 40.87 | - | 36.07 | extracted core | met |
-| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 15.18 | 10.39 | 7.275 | extracted core | met |
-| supply current, low-power | <= 8 uA | 7.4 | - | 7.4 | extracted core | met |
-| supply current, fast | <= 40 uA | - | 12.01 | 12.01 | extracted core | met |
-| power-down current, stretch | <= 20 nA | 1.07 | - | 12.5 | extracted core | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 97.9 | 97.91 | 134.1 | extracted core | open |
-| lowest VREF through MODE switches | >= 0.588 V | 0.503 | 0.503 | 0.4684 | extracted core | open |
-| highest VREF through MODE switches | <= 0.612 V | 0.6515 | 0.6515 | 0.6536 | extracted core | open |
-| settling after MODE rises | <= 4 us | 4.289 | 4.289 | 5.104 | extracted core | open |
-| settling after MODE falls | <= 40 us | 13.02 | 13.02 | 16.46 | extracted core | met |
-| settling after 1 us of EN low | <= 40 us | 22.44 | 3.694 | 22.44 | extracted core | met |
-| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.29 | 4.27 | 20.29 | extracted core | met |
-| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | - | - | 0.5764 | extracted core | met |
-| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.05067 | 0.02524 | 1.904 | extracted core | met |
-| op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4801 | 0.1137 | extracted core | met |
-| model against transistors | <= 1 mV | 0.439 | 0.07355 | 0.4516 | model and extracted core | met |
-| box-method drift of the model | <= 20 ppm/C | 9.771 | 9.482 | 10.92 | model | met |
+| settled VREF | >= 0.594 and <= 0.606 V | 0.6015 | 0.6016 | 0.6016 | extracted core | met |
+| box-method TC | <= 20 ppm/C | 2.925 | 3.694 | 3.694 | extracted core | met |
+| box-method TC, every corner | <= 40 ppm/C | 2.925 | 3.694 | 4.282 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 2.925 | 3.694 | 3.694 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | - | - | 0.01614 | extracted core | met |
+| settling from EN, fast | <= 4 us | - | 5.782 | 6.399 | extracted core | open |
+| settling from EN, low-power | <= 40 us | 24.85 | - | 28.52 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 18.89 | 5.2 | 29.26 | extracted core | met |
+| loop phase margin | >= 50 deg | 54.82 | 62.5 | 51.84 | extracted core | met |
+| supply rejection at 10 kHz | >= 30 dB | 40.43 | - | 35.78 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.37 | 15.66 | 13.93 | extracted core | met |
+| supply current, low-power | <= 8 uA | 7.689 | - | 7.689 | extracted core | met |
+| supply current, fast | <= 40 uA | - | 27.24 | 27.24 | extracted core | met |
+| power-down current, stretch | <= 20 nA | 0.6234 | - | 6.385 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 79.73 | 79.42 | 97.07 | extracted core | open |
+| lowest VREF through MODE switches | >= 0.588 V | 0.5218 | 0.5222 | 0.5055 | extracted core | open |
+| highest VREF through MODE switches | <= 0.612 V | 0.657 | 0.6569 | 0.6725 | extracted core | open |
+| settling after MODE rises | <= 4 us | 4.71 | 4.712 | 4.712 | extracted core | open |
+| settling after MODE falls | <= 40 us | 19.5 | 19.5 | 19.6 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 20.17 | 4.658 | 27.81 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 19.8 | 4.684 | 20.83 | extracted core | met |
+| recovery from the dead zone, fast | <= 4 us | - | 4.706 | 6.233 | extracted core | open |
+| recovery from the dead zone, low-power | <= 40 us | 18.01 | - | 23.88 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | - | - | 0.5732 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07372 | -0.6768 | -3.804 | extracted core | met |
+| op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4938 | 0.1335 | extracted core | met |
+| model against transistors | <= 1 mV | 0.4584 | 0.0352 | 0.608 | model and extracted core | met |
+| box-method drift of the model | <= 20 ppm/C | 3.778 | 3.483 | 4.52 | model | met |
 <!-- end of results -->
 
 Rows marked open are listed in `signoff/pending` with their best figure and reason; the stretch rows print and gate nothing. The project's own windows on the settled VREF of every bench (0.588 to 0.612 V, and 0.54 to 0.66 V for each mismatch sample) are met at every corner. Three planted circuit faults are caught: the start-up pull-up removed (supply_vref), the Miller capacitor's supply companion removed (psrr_10k), and the curvature tail drawn ten times too wide, which fails the model's own drift (model_drift) as well as the transistors'.
 
-The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same CI run gave SIGNOFF PASS there, with I0 = 1.0628 uA and an area of 22805 um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
+The drawn core has its own configuration, `signoff/vref_core.toml` (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, and the row core_i0, the core's balanced branch current at 27 C with a bench servo in place of the op-amp and mirror (1.047 to 1.079 uA, typical only, since I0 follows the resistor corner). The same CI run gave SIGNOFF PASS there, with I0 = 1.0628 uA and an area of 21438 um2. The planted layout fault that leaves one Q2 unit's emitter unconnected fails both LVS and core_i0.
 
 Open: fast-mode settling from EN and recovery from the dead zone in fast mode (6.4 and 6.2 us at ss_cold against 4 us; three attempts of a restructured start recorded in Design failures, with the bound phase by phase), and the MODE switch (the step against the project's 6 mV, the window and the 4 us settling after MODE rises that follow from it; four attempts recorded).
 

@@ -36,40 +36,44 @@ A MODE change while EN is high does not restart the reference: the start-up latc
 
 ## Results at each corner
 
-The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit 58bc8a3 (the tree before this sheet's tables were written from it; 21 min 3 s for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
+The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit 710a06b (the tree before this sheet's tables were written from it; 16 min for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
 
 <!-- results: made by doc/datasheet.py -->
 | figure | limit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | worst margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| settled VREF, tt | >= 0.594 and <= 0.606 V | 0.6009 | 0.6009 | - | - | - | - | 0.00508 | extracted core | met |
-| settled VREF | >= 0.588 and <= 0.612 V | 0.6009 | 0.6009 | 0.6025 | 0.6024 | 0.6005 | 0.6002 | 0.00953 | extracted core | met |
-| box-method TC at 1.8 V | <= 40 ppm/C | 9.546 | 9.279 | 10.22 | 10.04 | 8.3 | 8.273 | 29.8 | extracted core | met |
-| box-method TC at 1.8 V, tt | <= 20 ppm/C | 9.546 | 9.279 | - | - | - | - | 10.5 | extracted core | met |
-| box-method TC, stretch | <= 12 ppm/C | 9.546 | 9.279 | - | - | - | - | 2.45 | extracted core | stretch, met |
-| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01787 | - | - | - | - | - | 0.00213 | extracted core | met |
-| settling from EN, fast | <= 4 us | - | 7.248 | - | 10.89 | - | 6.253 | -6.89 | extracted core | open |
-| settling from EN, low-power | <= 40 us | 24.23 | - | 27.66 | - | 18.56 | - | 12.3 | extracted core | met |
-| start-up from a supply ramp | <= 40 us | 19.58 | 6.957 | 22.16 | 12.52 | 16.97 | 4.016 | 17.8 | extracted core | met |
-| loop phase margin | >= 50 deg | 60.51 | 57.11 | 65.26 | 56.6 | 55.16 | 52.09 | 2.09 | extracted core | met |
-| supply rejection at 10 kHz | >= 30 dB | 40.87 | - | 36.07 | - | 41.7 | - | 6.07 | extracted core | met |
-| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 15.18 | 10.39 | 12.05 | 7.275 | 17.92 | 9.409 | 1.28 | extracted core | met |
-| supply current, low-power | <= 8 uA | 7.4 | - | - | - | - | - | 0.6 | extracted core | met |
-| supply current, fast | <= 40 uA | - | 12.01 | - | - | - | - | 28 | extracted core | met |
-| power-down current at 27 C, stretch | <= 20 nA | 1.07 | - | 0.143 | - | 12.5 | - | 7.5 | extracted core | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 97.9 | 97.91 | 134.1 | 134 | 70.29 | 69.96 | -128 | extracted core | open |
-| lowest VREF through MODE switches | >= 0.588 V | 0.503 | 0.503 | 0.4684 | 0.4684 | 0.5302 | 0.5302 | -0.12 | extracted core | open |
-| highest VREF through MODE switches | <= 0.612 V | 0.6515 | 0.6515 | 0.6474 | 0.6474 | 0.6536 | 0.6536 | -0.0416 | extracted core | open |
-| settling after MODE rises | <= 4 us | 4.289 | 4.289 | 5.104 | 5.104 | 3.634 | 3.634 | -1.1 | extracted core | open |
-| settling after MODE falls | <= 40 us | 13.02 | 13.02 | 15.79 | 15.79 | 16.46 | 16.46 | 23.5 | extracted core | met |
-| settling after 1 us of EN low | <= 40 us | 22.44 | 3.694 | 20.98 | 6.782 | 19.97 | 5.781 | 17.6 | extracted core | met |
-| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.29 | 4.27 | 18.65 | 5.985 | 17.76 | 4.366 | 19.7 | extracted core | met |
-| VREF after the dip | >= 0.588 and <= 0.612 V | 0.6009 | 0.6009 | 0.6025 | 0.6024 | 0.6005 | 0.6002 | 0.00953 | extracted core | met |
-| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.5764 | 0.6229 | - | - | - | - | 0.0364 | extracted core | met |
-| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.05067 | 0.02524 | 1.584 | 1.904 | -1.639 | -1.886 | 2.1 | extracted core | met |
-| op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4801 | 0.1921 | 0.1137 | 1.053 | 0.8671 | 0.0137 | extracted core | met |
-| model against transistors, -40 to 125 C | <= 1 mV | 0.439 | 0.07355 | 0.4516 | 0.05076 | 0.4362 | 0.08166 | 0.548 | model and extracted core | met |
-| box-method drift of the model's VREF | <= 20 ppm/C | 9.771 | 9.482 | 10.92 | 10.42 | 8.294 | 8.184 | 9.08 | model | met |
-| poly resistors' share of the output noise | >= 0.05 share | 0.478 | 0.5033 | 0.5089 | 0.5166 | 0.4501 | 0.5232 | 0.4 | estimate from .noise | met |
+| settled VREF, tt | >= 0.594 and <= 0.606 V | 0.6015 | 0.6016 | - | - | - | - | 0.00442 | extracted core | met |
+| settled VREF | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.601 | 0.00943 | extracted core | met |
+| box-method TC at 1.8 V | <= 40 ppm/C | 2.925 | 3.694 | 3.098 | 3.388 | 4.282 | 3.954 | 35.7 | extracted core | met |
+| box-method TC at 1.8 V, tt | <= 20 ppm/C | 2.925 | 3.694 | - | - | - | - | 16.3 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 2.925 | 3.694 | - | - | - | - | 8.31 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01614 | - | - | - | - | - | 0.00386 | extracted core | met |
+| settling from EN, fast | <= 4 us | - | 5.782 | - | 6.399 | - | 4.435 | -2.4 | extracted core | open |
+| settling from EN, low-power | <= 40 us | 24.85 | - | 28.52 | - | 27.03 | - | 11.5 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 18.89 | 5.2 | 29.26 | 7.535 | 21.73 | 3.273 | 10.7 | extracted core | met |
+| loop phase margin | >= 50 deg | 54.82 | 62.5 | 58.1 | 55.91 | 51.84 | 55.72 | 1.84 | extracted core | met |
+| supply rejection at 10 kHz | >= 30 dB | 40.43 | - | 35.78 | - | 40.47 | - | 5.78 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.37 | 15.66 | 14.27 | 14.79 | 15.41 | 13.93 | 7.93 | extracted core | met |
+| supply current, low-power | <= 8 uA | 7.689 | - | - | - | - | - | 0.311 | extracted core | met |
+| supply current, fast | <= 40 uA | - | 27.24 | - | - | - | - | 12.8 | extracted core | met |
+| power-down current at 27 C, stretch | <= 20 nA | 0.6234 | - | 0.1378 | - | 6.385 | - | 13.6 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 79.73 | 79.42 | 97.07 | 96.25 | 71.67 | 71.52 | -91.1 | extracted core | open |
+| lowest VREF through MODE switches | >= 0.588 V | 0.5218 | 0.5222 | 0.5055 | 0.5062 | 0.5297 | 0.5297 | -0.0825 | extracted core | open |
+| highest VREF through MODE switches | <= 0.612 V | 0.657 | 0.6569 | 0.6456 | 0.6456 | 0.6724 | 0.6725 | -0.0605 | extracted core | open |
+| settling after MODE rises | <= 4 us | 4.71 | 4.712 | 3.949 | 3.948 | 4.128 | 4.129 | -0.712 | extracted core | open |
+| settling after MODE falls | <= 40 us | 19.5 | 19.5 | 14.34 | 14.34 | 19.6 | 19.6 | 20.4 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 20.17 | 4.658 | 19.76 | 5.442 | 27.81 | 5.084 | 12.2 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 19.8 | 4.684 | 20.83 | 5.549 | 19.4 | 10.14 | 19.2 | extracted core | met |
+| bank held in the dead zone, share of its settled current | <= 0.3 share | 0.1889 | 0.189 | 0.204 | 0.204 | 0.1766 | 0.1774 | 0.096 | extracted core | met |
+| recovery from the dead zone, fast | <= 4 us | - | 4.706 | - | 6.233 | - | 3.876 | -2.23 | extracted core | open |
+| recovery from the dead zone, low-power | <= 40 us | 18.01 | - | 13.18 | - | 23.88 | - | 16.1 | extracted core | met |
+| settled VREF after the dead zone | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.601 | 0.00943 | extracted core | met |
+| VREF after the dip | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.601 | 0.00943 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.5802 | 0.5732 | - | - | - | - | 0.0332 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07372 | -0.6768 | 1.605 | 2.215 | -1.69 | -3.804 | 0.196 | extracted core | met |
+| op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4938 | 0.1921 | 0.1335 | 1.053 | 0.9095 | 0.0335 | extracted core | met |
+| model against transistors, -40 to 125 C | <= 1 mV | 0.4584 | 0.0352 | 0.4494 | 0.05746 | 0.608 | 0.02143 | 0.392 | model and extracted core | met |
+| box-method drift of the model's VREF | <= 20 ppm/C | 3.778 | 3.483 | 4.52 | 3.119 | 3.806 | 3.81 | 15.5 | model | met |
+| poly resistors' share of the output noise | >= 0.05 share | 0.4835 | 0.5877 | 0.5175 | 0.5964 | 0.4539 | 0.5998 | 0.404 | estimate from .noise | met |
 <!-- end of results -->
 
 ## Model
@@ -87,15 +91,15 @@ The op-amp's offset bench leaves the start-up out: with it the latch flips in th
 <!-- model: made by doc/datasheet.py -->
 | figure | unit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | source |
 |---|---|---|---|---|---|---|---|---|
-| largest gap, model to transistors | mV | 0.439 | 0.07355 | 0.4516 | 0.05076 | 0.4362 | 0.08166 | model and extracted core |
-| VREF at 27 C | V | 0.6009 | 0.6009 | 0.6016 | 0.6016 | 0.6002 | 0.6003 | model |
-| box-method drift, -40 to 125 C | ppm/C | 9.771 | 9.482 | 10.92 | 10.42 | 8.294 | 8.184 | model |
-| box-method drift of the same run's transistors (12 points) | ppm/C | 9.518 | 9.277 | 10.52 | 10.35 | 7.843 | 7.975 | extracted core |
+| largest gap, model to transistors | mV | 0.4584 | 0.0352 | 0.4494 | 0.05746 | 0.608 | 0.02143 | model and extracted core |
+| VREF at 27 C | V | 0.6015 | 0.6016 | 0.6022 | 0.6022 | 0.6009 | 0.601 | model |
+| box-method drift, -40 to 125 C | ppm/C | 3.778 | 3.483 | 4.52 | 3.119 | 3.806 | 3.81 | model |
+| box-method drift of the same run's transistors (12 points) | ppm/C | 2.901 | 3.616 | 3.169 | 4.146 | 5.031 | 3.741 | extracted core |
 | core current I0 at 27 C | uA | 1.063 | 1.063 | 0.9498 | 0.9498 | 1.225 | 1.225 | model |
 | delta VBE / VT at 27 C (ln 8 = 2.079) |  | 2.105 | 2.105 | 2.106 | 2.106 | 2.104 | 2.104 | model |
-| curvature current I_NL at 125 C | nA | 65.12 | 65.13 | 57.73 | 57.73 | 75.6 | 75.6 | model |
-| R4 I_NL at 125 C | mV | 12.94 | 12.95 | 12.85 | 12.86 | 13.02 | 13.02 | model |
-| VREF against supply at 27 C, 1.62 to 1.98 V | mV/V | 0.07791 | 0.1485 | 0.07847 | 0.152 | 0.07677 | 0.1431 | model |
+| curvature current I_NL at 125 C | nA | 68.33 | 68.37 | 60.65 | 60.67 | 79.24 | 79.3 | model |
+| R4 I_NL at 125 C | mV | 13.58 | 13.59 | 13.51 | 13.51 | 13.65 | 13.66 | model |
+| VREF against supply at 27 C, 1.62 to 1.98 V | mV/V | 0.08592 | 0.4298 | 0.08592 | 0.4366 | 0.08391 | 0.4228 | model |
 
 Block parameters at 27 C (`model_parameters.json` of each run; the op-amp's offset from the run of its own mode):
 
@@ -108,12 +112,12 @@ Block parameters at 27 C (`model_parameters.json` of each run; the op-amp's offs
 | R4 | 187.52 kOhm | 210.08 kOhm | 162.51 kOhm |
 | R4 tap beta | 0.4600 | 0.4600 | 0.4600 |
 | pnp slope factor | 1.0117 | 1.0120 | 1.0113 |
-| P3 ratio k3 at 1.8 V | 3.00044 | 3.00047 | 3.00041 |
-| curvature tail ratio kc at 1.8 V | 0.1385 | 0.1380 | 0.1389 |
-| curvature pair n | 2.091 | 2.070 | 2.115 |
-| curvature pair offset | 4.82 mV | 5.55 mV | 3.95 mV |
-| op-amp VA - VB, low-power, 1.8 V | 0.41 uV | 1.67 uV | -0.78 uV |
-| op-amp VA - VB, fast, 1.8 V | 0.26 uV | 1.62 uV | -1.06 uV |
+| P3 ratio k3 at 1.8 V | 3.00045 | 3.00046 | 3.00044 |
+| curvature tail ratio kc at 1.8 V | 0.1250 | 0.1246 | 0.1254 |
+| curvature pair n | 2.123 | 2.105 | 2.144 |
+| curvature pair offset | 21.01 mV | 21.61 mV | 20.31 mV |
+| op-amp VA - VB, low-power, 1.8 V | 0.60 uV | 1.87 uV | -0.59 uV |
+| op-amp VA - VB, fast, 1.8 V | -7.45 uV | -6.04 uV | -8.45 uV |
 <!-- end of model -->
 
 ## Output noise, estimate from .noise
@@ -123,12 +127,12 @@ The noise bench (`benches/noise.sp`, run by the model bench at each corner and m
 <!-- noise: made by doc/datasheet.py -->
 | estimate from .noise | unit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast |
 |---|---|---|---|---|---|---|---|
-| spot noise at 10 Hz | nV/rtHz | 17534 | 23491 | 17097 | 22030 | 17310 | 23360 |
-| spot noise at 1 kHz | nV/rtHz | 3081 | 3586 | 2798 | 3272 | 3371 | 3733 |
-| spot noise at 100 kHz | nV/rtHz | 1018 | 1772 | 765.8 | 1423 | 1366 | 2114 |
-| integrated, 0.1 to 10 Hz | uV rms | 109.7 | 141.6 | 107.8 | 133.8 | 107.6 | 140.5 |
-| integrated, 10 Hz to 100 kHz | uV rms | 601.5 | 634.3 | 484.3 | 545.2 | 756 | 723.4 |
-| poly resistors' share, 10 Hz to 100 kHz |  | 0.478 | 0.5033 | 0.5089 | 0.5166 | 0.4501 | 0.5232 |
+| spot noise at 10 Hz | nV/rtHz | 17596 | 23170 | 17112 | 21428 | 17236 | 23928 |
+| spot noise at 1 kHz | nV/rtHz | 3092 | 3485 | 2801 | 3152 | 3356 | 3721 |
+| spot noise at 100 kHz | nV/rtHz | 923.1 | 1772 | 746.6 | 1497 | 1134 | 2022 |
+| integrated, 0.1 to 10 Hz | uV rms | 110.1 | 139.9 | 107.9 | 130.5 | 107.2 | 143.6 |
+| integrated, 10 Hz to 100 kHz | uV rms | 622.4 | 610.5 | 506.8 | 535.9 | 758.9 | 686.7 |
+| poly resistors' share, 10 Hz to 100 kHz |  | 0.4835 | 0.5877 | 0.5175 | 0.5964 | 0.4539 | 0.5998 |
 <!-- end of noise -->
 
 In the per-device summary of the noise runs at tt, the noise from 0.1 to 10 Hz is flicker noise of Q1 and of the op-amp's load NMOS (the fast load legs in fast mode); from 10 Hz to 100 kHz the core resistors and the load share it. The core's gain from the op-amp's input to VREF (3 R4 / (0.4 R1), about 12) sets the level.
@@ -140,12 +144,12 @@ The drawn core's area is signoff's figure for `build/gds/vref_core.gds` in the s
 <!-- area: made by doc/datasheet.py -->
 | block | devices, um2 | estimated block, um2 |
 |---|---|---|
-| vref_bias | 13383 | 26767 |
-| vref_opamp | 8721 | 17443 |
-| vref_curv | 206 | 412 |
-| vref_startup | 7641 | 15281 |
-| vref_core, drawn | - | 22805 |
-| macro, estimate | - | 82708 (0.083 mm2) |
+| vref_bias | 16383 | 32765 |
+| vref_opamp | 8982 | 17965 |
+| vref_curv | 178 | 355 |
+| vref_startup | 29255 | 58510 |
+| vref_core, drawn | - | 21438 |
+| macro, estimate | - | 131033 (0.131 mm2) |
 <!-- end of area -->
 
 ## Curves
