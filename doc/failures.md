@@ -264,7 +264,7 @@ Phase table of attempt 2 with 100k:
 
 Attempt 3, the latched start reworked, on top of the faster loop (previous entry "Fast loop to the wake budget's speed"):
 - With the loop alone the wake was 7.3, 11.3 and 5.5 us. The loop recovered from the release in about 1.5 us, but at ss_cold the release came at 6.2 us: the loop's lead capacitor (2 pF from A to VSSA) starved node A, which is charged only by P1's current less R2's share. A scan of the kick (W 45, 60), the pull-up (90k, 57k), the set delay (W 7, W 4) and the bias stacks (five or three L 19 devices) moved ss_cold by 0.4 us at most (10.9 to 11.6 us), and the start diode (W 2.5 to W 7) and pull-up switch (W 4 to W 40) by under 0.5 us.
-- Without the lead capacitor the fast margin at ss_cold fell to 40.2 degrees; with the divider MIMs at W 26 (1.4 pF) in place of W 32 it is 55.9 degrees (613 kHz), and the wake 6.0, 6.3 and 7.1 us. MIMs at W 22 gave 59.6 degrees at ss_cold but 55.9 at tt with 368 kHz; at W 24, 28, 36 and 40 the wake was slower at one corner or more (up to 18.4 us at ss_cold with W 40). Kept: W 26.
+- Without the lead capacitor the fast margin at ss_cold fell to 40.2 degrees; with the divider MIMs at W 26 (1.4 pF) in place of W 32 it is 55.9 degrees (613 kHz), and the wake 6.0, 6.3 and 7.1 us. The loop's slowest case, ff with high R and C at 125 C, falls from 407 to 310 kHz (60.5 degrees, `make crossings`), further from the plan's 0.45 MHz. MIMs at W 22 gave 59.6 degrees at ss_cold but 55.9 at tt with 368 kHz; at W 24, 28, 36 and 40 the wake was slower at one corner or more (up to 18.4 us at ss_cold with W 40). Kept: W 26.
 - Start diode W 12 in place of W 7 and the set-delay capacitor at W 4 (35 fF): 5.78, 6.39 and 4.65 us in the probed copies, 5.78, 6.40 and 4.44 us in the CI run of the final tree (kept). W 20 held the bank too low at ss_cold (7.9 to 8.2 us); without the delay capacitor 5.7, 6.3 and 4.5 us, not kept, since the set would then rest on the comparator alone, which fired on the kick before the taps settled in an earlier trial.
 
 Phase table of the kept circuit (previous landing in brackets):
