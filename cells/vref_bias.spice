@@ -32,7 +32,7 @@ xr3a VDDA S3A VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp3a VREF G3 S3A VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ P3, three units, 3 I0 into R4; P1's size
 * P3 sits at 0.91 to 1.27 V source-drain, P1 at VDDA - 0.1 V - VBE1: 0.18 V apart at
 * -40 C, 0.13 V the other way at 125 C. The ratio moves +0.05 to -0.04 % (0.4 to 0.5 mV
-* of VREF), linear in temperature, so it sits in the core's trimmed slope.
+* of VREF), linear in temperature, so it sits in the slope that R2 is set for.
 xr3b VDDA S3B VSSA sky130_fd_pr__res_high_po w=0.69 l=211
 xp3b VREF G3 S3B VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xr3c VDDA S3C VSSA sky130_fd_pr__res_high_po w=0.69 l=211

@@ -82,7 +82,7 @@ xnls STR RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4
 xnre RUN ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ preset by EN low
 xpsn SUN SU VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ slow rise, holds the start state for B and VREF
 xnsn SUN SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcsn SUN VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4                             $ 35 fF, set about 0.5 us after A
+xcsn SUN VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4                             $ 35 fF: set 0.3 to 0.7 us after the comparator trips
 xpsm SUD SUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnsm SUD SUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpse RUN SUD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ set, beats the weak pair

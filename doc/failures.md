@@ -263,8 +263,8 @@ Phase table of attempt 2 with 100k:
 | ff_hot | 0.44 us | cycling | - | - | not settled (VREF 0.722 V at 38 us) |
 
 Attempt 3, the latched start reworked, on top of the faster loop (previous entry "Fast loop to the wake budget's speed"):
-- With the loop alone the wake was 7.3, 11.3 and 5.5 us. The loop recovered from the release in about 1.5 us, but at ss_cold the release came at 6.2 us: the loop's lead capacitor (2 pF from A to VSSA) starved node A, which is charged only by P1's current less R2's share. A scan of the kick (W 45, 60), the pull-up (90k, 57k), the set delay (W 7, W 4) and the bias stacks (five or three L 19 devices) moved ss_cold by 0.4 us at most (10.9 to 11.6 us), and the start diode (W 2.5 to W 7) and pull-up switch (W 4 to W 40) by under 0.5 us.
-- Without the lead capacitor the fast margin at ss_cold fell to 40.2 degrees; with the divider MIMs at W 26 (1.4 pF) in place of W 32 it is 55.9 degrees (613 kHz), and the wake 6.0, 6.3 and 7.1 us. The loop's slowest case, ff with high R and C at 125 C, falls from 407 to 310 kHz (60.5 degrees, `make crossings`), further from the plan's 0.45 MHz. MIMs at W 22 gave 59.6 degrees at ss_cold but 55.9 at tt with 368 kHz; at W 24, 28, 36 and 40 the wake was slower at one corner or more (up to 18.4 us at ss_cold with W 40). Kept: W 26.
+- With the loop alone the wake was 7.3, 11.3 and 5.5 us. The loop recovered from the release in about 1.5 us, but at ss_cold the release came at 6.2 us: the loop's phase-lead capacitor (2 pF from A to VSSA) starved node A, which is charged only by P1's current less R2's share. A scan of the kick (W 45, 60), the pull-up (90k, 57k), the set delay (W 7, W 4) and the bias stacks (five or three L 19 devices) moved ss_cold by 0.4 us at most (10.9 to 11.6 us), and the start diode (W 2.5 to W 7) and pull-up switch (W 4 to W 40) by under 0.5 us.
+- Without the phase-lead capacitor the fast margin at ss_cold fell to 40.2 degrees; with the divider MIMs at W 26 (1.4 pF) in place of W 32 it is 55.9 degrees (613 kHz), and the wake 6.0, 6.3 and 7.1 us. The loop's slowest case, ff with high R and C at 125 C, falls from 407 to 310 kHz (60.5 degrees, `make crossings`), further from the plan's 0.45 MHz. MIMs at W 22 gave 59.6 degrees at ss_cold but 55.9 at tt with 368 kHz; at W 24, 28, 36 and 40 the wake was slower at one corner or more (up to 18.4 us at ss_cold with W 40). Kept: W 26.
 - Start diode W 12 in place of W 7 and the set-delay capacitor at W 4 (35 fF): 5.78, 6.39 and 4.65 us in the probed copies, 5.78, 6.40 and 4.44 us in the CI run of the final tree (kept). W 20 held the bank too low at ss_cold (7.9 to 8.2 us); without the delay capacitor 5.7, 6.3 and 4.5 us, not kept, since the set would then rest on the comparator alone, which fired on the kick before the taps settled in an earlier trial.
 
 Phase table of the kept circuit (previous landing in brackets):
@@ -284,7 +284,7 @@ Phase table of the kept circuit (previous landing in brackets):
 
 The bound, phase by phase at ss_cold, the slowest corner:
 - Bias and comparison: the comparator trips at 1.9 us, on stacks of five L 19 devices (about 110 nA). Two-device stacks wake in about 0.2 us but carry about 2.5 times the current, which low-power mode (7.70 of 8 uA at tt) cannot spare; three devices gained under 0.1 us.
-- Node A from below: A is charged by P1 less R2's share, so with the bank held at f I0 it needs at least R2 C_A ln(1/(1 - e/f)), where e is the dead-zone edge as a share of I0 (0.656 at -40 C). An AC probe at the loop bench's operating point (current into each node, 2 to 20 MHz, loop closed) gives C_A of 0.8 to 1.8 pF now and 3.2 to 4.7 pF with the lead capacitor. With R2 near 1.2 MOhm at high R and f = 0.9 that is about 2.0 us now and 6 us with the lead capacitor; the probed run reaches A within 1 % at 3.9 us.
+- Node A from below: A is charged by P1 less R2's share, so with the bank held at f I0 it needs at least R2 C_A ln(1/(1 - e/f)), where e is the dead-zone edge as a share of I0 (0.656 at -40 C). An AC probe at the loop bench's operating point (current into each node, 2 to 20 MHz, loop closed) gives C_A of 0.8 to 1.8 pF now and 3.2 to 4.7 pF with the phase-lead capacitor. With R2 near 1.2 MOhm at high R and f = 0.9 that is about 2.0 us now and 6 us with the lead capacitor; the probed run reaches A within 1 % at 3.9 us.
 - Taps: each sits on about 270 kOhm with the MIM (1.4 pF) and the pair's gate (about 1.2 to 2.6 pF from the same AC probe at TA). When A jumps, the taps follow it through the MIM at about 0.7 of A instead of 0.4, because the pair's source follows its gate and the gate capacitance is bootstrapped; S then rises with them and the fast tail loses its headroom (S at 1.58 V against 1.62 V of supply at the release). They come within 5 mV at 4.8 us, 2.2 us after the release, a time constant near 1 us.
 - Loop: 613 kHz at 55.9 degrees at ss_cold (loop bench); from the release step (VREF 0.38 V, 37 % low) to 0.2 % that is about 1.5 us once the taps are back.
 - Sum: 1.9 us to the trip, 0.7 us set delay, 2.2 us of tap recovery and the loop's last 1.5 us overlapping it give the 6.4 us measured. From below, node A alone needs about 2 us and the loop's 10 % to 0.2 % another 1.7 us at the plan's 0.44 us envelope, so the row would need the start, the tap recovery and the comparison all inside 0.3 us. We have not found a start that holds the taps at their DC level through A's rise: MIMs to ground on the taps (attempt 1) slow A, and the compensation condition differs between a common-mode move (gate bootstrapped) and a differential one (gate loaded), so one MIM cannot serve both.
