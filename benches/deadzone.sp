@@ -9,9 +9,9 @@ rmode mode_drive mode 1k
 
 * ROAN_VREF WIRING, VG REACHABLE
 xcore 0 a b ta tb tc vref vrt s da x vref_core
-xbias vdda 0 en mode vg a b vref s cs x da enl mfh mfl stn vref_bias
+xbias vdda 0 en mode vg a b vref s cs x da enl mfh mfl stn tc tch vref_bias
 xopamp vdda 0 vg x da mfh mfl vref_opamp
-xcurv 0 cs tc vrt vref vref_curv
+xcurv 0 cs tch vrt vref vref_curv
 xstart vdda 0 enl x da a vg stn vref_startup
 cwa a 0 40f
 cwb b 0 40f

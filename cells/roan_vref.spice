@@ -2,9 +2,9 @@
 
 .subckt roan_vref VDDA VSSA EN MODE VREF
 xcore VSSA A B TA TB TC VREF VRT S DA X vref_core
-xbias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL STN vref_bias
+xbias VDDA VSSA EN MODE VG A B VREF S CS X DA ENL MFH MFL STN TC TCH vref_bias
 xopamp VDDA VSSA VG X DA MFH MFL vref_opamp
-xcurv VSSA CS TC VRT VREF vref_curv
+xcurv VSSA CS TCH VRT VREF vref_curv
 xstart VDDA VSSA ENL X DA A VG STN vref_startup
 
 * ESTIMATED WIRE LOADS

@@ -22,11 +22,12 @@ TOP_TEMPS = [float(t) for t in range(-40, 126, 15)]
 OFFSET_STRIDE = 3
 OFFSET_COARSE = (-0.0005, 0.0005, 5e-6)
 OFFSET_FINE = (20e-6, 0.2e-6)
-# Without HSPICE compatibility (ngbehavior=hsa): with it, Newton needs gmin stepping at
-# most points of the offset sweeps, 21 s a crossing against 1 s, for the same crossing
-# within 0.2 uV at tt (-40 C, 1.62 V); and at most operating points of the curvature deck,
-# where the fast-tail reference chain floats in low-power mode (4 min against 12 s at tt,
-# currents within 15 pA).
+# Without HSPICE compatibility (ngbehavior=hsa): with it, Newton takes several times the
+# iterations a sweep point (a lone 1 kOhm resistor: 3 against 2), and in fast mode the
+# offset sweeps need gmin stepping at most points. At tt the curvature deck took 3 to 4 min
+# against 23 s with no gmin stepping either way, currents within 15 pA; three fast-mode
+# coarse offset sweeps 41 s against 1.8 s; the crossing at tt (-40 C, 1.62 V) agrees
+# within 0.2 uV.
 PLAIN_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
 SUPPLIES = [1.62, 1.8, 1.98]
 # core bench: node voltage sweep, V
