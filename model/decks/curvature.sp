@@ -1,5 +1,5 @@
 * model curvature: the curvature pair on its own tail, the bank set to I0
-xbias vdda 0 vdda 0 vg a b vref s cs x da enl mfh mfl vdda vref_bias
+xbias vdda 0 vdda 0 vg a b vref s cs x da enl mfh mfl vdda vbt vbt vref_bias
 xcurv nvss cs vbt vrt nvr vref_curv
 vdd vdda 0 {vdd}
 va a 0 dc 0.66

@@ -1,6 +1,6 @@
 * model offset: the op-amp with its load, node A forced, the input step swept
 xcore 0 a b ta tb tc vref vrt s da x vref_core
-xbias vdda 0 vdda mode vg a b vref s cs x da enl mfh mfl stn vref_bias
+xbias vdda 0 vdda mode vg a b vref s cs x da enl mfh mfl stn tc tc vref_bias
 xopamp vdda 0 vg x da mfh mfl vref_opamp
 vdd vdda 0 {vdd}
 vmode mode 0 {mode*vdd}

@@ -24,189 +24,147 @@ of the sign-off run.
 
 | crossing | startup | startup_vref |
 |---|---|---|
-| ss_hot_low | 28.172 us met | 0.60207 V met |
-| ff_cold_high | 18.053 us met | 0.60142 V met |
-| sf_cold_low | 25.444 us met | 0.60044 V met |
-| sf_cold_high | 18.339 us met | 0.60048 V met |
-| sf_hot_low | 26.657 us met | 0.60077 V met |
-| sf_hot_high | 25.646 us met | 0.60088 V met |
-| fs_cold_low | 24.744 us met | 0.60235 V met |
-| fs_cold_high | 18.281 us met | 0.60237 V met |
-| fs_hot_low | 28.769 us met | 0.60229 V met |
-| fs_hot_high | 26.783 us met | 0.60251 V met |
-| ss_lowrc_cold | 22.637 us met | 0.60188 V met |
-| ff_highrc_hot | 25.54 us met | 0.60204 V met |
+| ss_hot_low | 29.039 us met | 0.60203 V met |
+| ff_cold_high | 20.763 us met | 0.60142 V met |
+| sf_cold_low | 22.41 us met | 0.60044 V met |
+| sf_cold_high | 21.982 us met | 0.60048 V met |
+| sf_hot_low | 28.032 us met | 0.60072 V met |
+| sf_hot_high | 26.455 us met | 0.60084 V met |
+| fs_cold_low | 22.388 us met | 0.60234 V met |
+| fs_cold_high | 20.055 us met | 0.60237 V met |
+| fs_hot_low | 29.557 us met | 0.60225 V met |
+| fs_hot_high | 27.749 us met | 0.60248 V met |
+| ss_lowrc_cold | 21.283 us met | 0.60187 V met |
+| ff_highrc_hot | 24.095 us met | 0.602 V met |
 
 ## loop (vref_opamp)
 
 | crossing | phase_margin | loop_vref | loop_vref_op | opamp_offset | tail_headroom |
 |---|---|---|---|---|---|
-| ss_hot_low | 54.73 deg met | 0.60207 V met | 0.60206 V met | -0.87341 mV met | 0.55951 V met |
-| ff_cold_high | 54.399 deg met | 0.60142 V met | 0.60142 V met | -0.96577 mV met | 0.50461 V met |
-| sf_cold_low | 54.781 deg met | 0.60044 V met | 0.60044 V met | 2.7722 mV met | 0.10502 V met |
-| sf_cold_high | 54.185 deg met | 0.60048 V met | 0.60048 V met | -0.48784 mV met | 0.45998 V met |
-| sf_hot_low | 54.528 deg met | 0.60077 V met | 0.60077 V met | -0.86418 mV met | 0.53611 V met |
-| sf_hot_high | 54.501 deg met | 0.60089 V met | 0.60088 V met | -3.3907 mV met | 0.87089 V met |
-| fs_cold_low | 54.334 deg met | 0.60234 V met | 0.60235 V met | 1.6117 mV met | 0.17261 V met |
-| fs_cold_high | 54.173 deg met | 0.60237 V met | 0.60237 V met | -0.9742 mV met | 0.52885 V met |
-| fs_hot_low | 56.143 deg met | 0.60229 V met | 0.60229 V met | -1.5349 mV met | 0.60691 V met |
-| fs_hot_high | 56.128 deg met | 0.60253 V met | 0.60251 V met | -3.9476 mV met | 0.94385 V met |
-| ss_lowrc_cold | 50.374 deg met | 0.60188 V met | 0.60187 V met | 2.7486 mV met | 0.12111 V met |
-| ff_highrc_hot | 57.925 deg met | 0.60205 V met | 0.60204 V met | -4.1173 mV missed | 0.92837 V met |
+| ss_hot_low | 55.537 deg met | 0.60203 V met | 0.60202 V met | -0.87188 mV met | 0.55953 V met |
+| ff_cold_high | 55.044 deg met | 0.60142 V met | 0.60142 V met | -0.96573 mV met | 0.50461 V met |
+| sf_cold_low | 55.435 deg met | 0.60043 V met | 0.60044 V met | 2.7722 mV met | 0.10503 V met |
+| sf_cold_high | 54.812 deg met | 0.60048 V met | 0.60048 V met | -0.4878 mV met | 0.45998 V met |
+| sf_hot_low | 55.217 deg met | 0.60072 V met | 0.60072 V met | -0.85917 mV met | 0.53613 V met |
+| sf_hot_high | 55.221 deg met | 0.60084 V met | 0.60084 V met | -3.3858 mV met | 0.87092 V met |
+| fs_cold_low | 55.026 deg met | 0.60234 V met | 0.60234 V met | 1.6117 mV met | 0.17262 V met |
+| fs_cold_high | 54.876 deg met | 0.60237 V met | 0.60237 V met | -0.97416 mV met | 0.52885 V met |
+| fs_hot_low | 57.014 deg met | 0.60226 V met | 0.60225 V met | -1.5339 mV met | 0.60693 V met |
+| fs_hot_high | 57.124 deg met | 0.60249 V met | 0.60248 V met | -3.9466 mV met | 0.94386 V met |
+| ss_lowrc_cold | 51.102 deg met | 0.60187 V met | 0.60187 V met | 2.7487 mV met | 0.12111 V met |
+| ff_highrc_hot | 58.66 deg met | 0.602 V met | 0.602 V met | -4.1141 mV missed | 0.92839 V met |
 
 ## psrr (vref_bias)
 
 | crossing | psrr_10k | psrr_vref | psrr_vref_op | psrr_min |
 |---|---|---|---|---|
-| ss_hot_low | 38.04 dB met | 0.60206 V met | 0.60206 V met | 13.891 dB met |
-| ff_cold_high | 41.064 dB met | 0.60142 V met | 0.60142 V met | 15.301 dB met |
-| sf_cold_low | 35.108 dB met | 0.60044 V met | 0.60044 V met | 11.064 dB met |
-| sf_cold_high | 41.072 dB met | 0.60048 V met | 0.60048 V met | 15.403 dB met |
-| sf_hot_low | 38.634 dB met | 0.60077 V met | 0.60077 V met | 13.012 dB met |
-| sf_hot_high | 39.429 dB met | 0.60089 V met | 0.60088 V met | 13.944 dB met |
-| fs_cold_low | 38.736 dB met | 0.60234 V met | 0.60235 V met | 15.344 dB met |
-| fs_cold_high | 41.134 dB met | 0.60237 V met | 0.60237 V met | 15.217 dB met |
-| fs_hot_low | 36.052 dB met | 0.60229 V met | 0.60229 V met | 15.663 dB met |
-| fs_hot_high | 36.481 dB met | 0.60253 V met | 0.60251 V met | 17.019 dB met |
-| ss_lowrc_cold | 37.815 dB met | 0.60188 V met | 0.60187 V met | 9.8225 dB met |
-| ff_highrc_hot | 37.805 dB met | 0.60205 V met | 0.60204 V met | 16.731 dB met |
+| ss_hot_low | 37.395 dB met | 0.60203 V met | 0.60202 V met | 15.025 dB met |
+| ff_cold_high | 40.753 dB met | 0.60142 V met | 0.60142 V met | 15.416 dB met |
+| sf_cold_low | 33.991 dB met | 0.60043 V met | 0.60044 V met | 11.553 dB met |
+| sf_cold_high | 40.765 dB met | 0.60048 V met | 0.60048 V met | 15.515 dB met |
+| sf_hot_low | 38.121 dB met | 0.60072 V met | 0.60072 V met | 13.818 dB met |
+| sf_hot_high | 38.838 dB met | 0.60084 V met | 0.60084 V met | 14.916 dB met |
+| fs_cold_low | 38.143 dB met | 0.60234 V met | 0.60234 V met | 15.394 dB met |
+| fs_cold_high | 40.751 dB met | 0.60237 V met | 0.60237 V met | 15.352 dB met |
+| fs_hot_low | 35.464 dB met | 0.60226 V met | 0.60225 V met | 17.136 dB met |
+| fs_hot_high | 35.735 dB met | 0.60249 V met | 0.60248 V met | 17.352 dB met |
+| ss_lowrc_cold | 36.732 dB met | 0.60187 V met | 0.60187 V met | 10.241 dB met |
+| ff_highrc_hot | 37.181 dB met | 0.602 V met | 0.602 V met | 16.906 dB met |
 
 ## enable (whole reference)
 
 | crossing | settle_fast | settle_lp | vref_typ | vref_corners |
 |---|---|---|---|---|
-| ss_hot_low | 5.1978 us missed | 29.299 us met | 0.60206 V met | 0.60206 V met |
-| ff_cold_high | 5.8848 us missed | 22.903 us met | 0.60142 V met | 0.60142 V met |
-| sf_cold_low | 6.4999 us missed | 26.123 us met | 0.60044 V met | 0.60044 V met |
-| sf_cold_high | 5.7355 us missed | 23.3 us met | 0.60048 V met | 0.60048 V met |
-| sf_hot_low | 5.2751 us missed | 30.22 us met | 0.60077 V met | 0.60077 V met |
-| sf_hot_high | 4.5817 us missed | 28.97 us met | 0.60089 V met | 0.60089 V met |
-| fs_cold_low | 6.7731 us missed | 23.353 us met | 0.60235 V met | 0.60235 V met |
-| fs_cold_high | 5.2817 us missed | 22.534 us met | 0.60237 V met | 0.60237 V met |
-| fs_hot_low | 5.3144 us missed | 30.754 us met | 0.60229 V met | 0.60229 V met |
-| fs_hot_high | 4.3402 us missed | 28.883 us met | 0.60251 V met | 0.60251 V met |
-| ss_lowrc_cold | 5.9393 us missed | 22.722 us met | 0.60188 V met | 0.60188 V met |
-| ff_highrc_hot | 6.6087 us missed | 29.282 us met | 0.60205 V met | 0.60205 V met |
+| ss_hot_low | 5.626 us missed | 31.619 us met | 0.60203 V met | 0.60203 V met |
+| ff_cold_high | 6.3419 us missed | 22.686 us met | 0.60142 V met | 0.60142 V met |
+| sf_cold_low | 6.6235 us missed | 26.126 us met | 0.60043 V met | 0.60043 V met |
+| sf_cold_high | 5.6661 us missed | 23.098 us met | 0.60048 V met | 0.60048 V met |
+| sf_hot_low | 5.4348 us missed | 31.402 us met | 0.60072 V met | 0.60072 V met |
+| sf_hot_high | 4.7683 us missed | 30.349 us met | 0.60084 V met | 0.60084 V met |
+| fs_cold_low | 6.8926 us missed | 25.197 us met | 0.60234 V met | 0.60234 V met |
+| fs_cold_high | 5.978 us missed | 22.176 us met | 0.60237 V met | 0.60237 V met |
+| fs_hot_low | 5.851 us missed | 32.208 us met | 0.60225 V met | 0.60225 V met |
+| fs_hot_high | 4.969 us missed | 31.739 us met | 0.60249 V met | 0.60249 V met |
+| ss_lowrc_cold | 5.9827 us missed | 22.525 us met | 0.60187 V met | 0.60187 V met |
+| ff_highrc_hot | 6.7507 us missed | 29.65 us met | 0.602 V met | 0.602 V met |
 
 ## modestep (mode legs)
 
 | crossing | modestep_vref | modestep_glitch | modestep_low | modestep_high | mode_rise_settle | mode_fall_settle | modestep_recover |
 |---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.60207 V met | 83.333 mV missed | 0.51836 V missed | 0.66282 V missed | 4.7257 us missed | 22.7 us met | 25.78 us met |
-| ff_cold_high | 0.60142 V met | 173.29 mV missed | 0.42808 V missed | 0.67541 V missed | 3.9527 us met | 16.077 us met | 16.467 us met |
-| sf_cold_low | 0.60044 V met | 81.103 mV missed | 0.51923 V missed | 0.64277 V missed | 3.2947 us met | 16.538 us met | 22.216 us met |
-| sf_cold_high | 0.60048 V met | 139.51 mV missed | 0.46094 V missed | 0.65571 V missed | 3.6574 us met | 16.138 us met | 18.197 us met |
-| sf_hot_low | 0.60077 V met | 81.569 mV missed | 0.5187 V missed | 0.66067 V missed | 4.7987 us missed | 22.732 us met | 26.021 us met |
-| sf_hot_high | 0.60088 V met | 70.944 mV missed | 0.53009 V missed | 0.66955 V missed | 4.7364 us missed | 22.902 us met | 27.702 us met |
-| fs_cold_low | 0.60235 V met | 118.1 mV missed | 0.48425 V missed | 0.64824 V missed | 3.4533 us met | 15.874 us met | 18.734 us met |
-| fs_cold_high | 0.60237 V met | 182.34 mV missed | 0.42 V missed | 0.67102 V missed | 3.8639 us met | 15.711 us met | 18.28 us met |
-| fs_hot_low | 0.6023 V met | 85.625 mV missed | 0.51623 V missed | 0.66394 V missed | 4.7309 us missed | 22.552 us met | 25.959 us met |
-| fs_hot_high | 0.60253 V met | 72.406 mV missed | 0.52992 V missed | 0.67357 V missed | 4.6801 us missed | 22.672 us met | 27.032 us met |
-| ss_lowrc_cold | 0.60188 V met | 81.359 mV missed | 0.52052 V missed | 0.64697 V missed | 3.511 us met | 13.821 us met | 19.767 us met |
-| ff_highrc_hot | 0.60204 V met | 72.74 mV missed | 0.5293 V missed | 0.66982 V missed | 4.2216 us missed | 25.499 us met | 25.076 us met |
+| ss_hot_low | 0.60203 V met | 0.70914 mV met | 0.60132 V met | 0.60232 V met | 0 us met | 0 us met | 24.926 us met |
+| ff_cold_high | 0.60142 V met | 0.86962 mV met | 0.60058 V met | 0.60229 V met | 0 us met | 0 us met | 20.699 us met |
+| sf_cold_low | 0.60043 V met | 0.57033 mV met | 0.59992 V met | 0.6009 V met | 0 us met | 0 us met | 23.865 us met |
+| sf_cold_high | 0.60048 V met | 0.8419 mV met | 0.59967 V met | 0.6013 V met | 0 us met | 0 us met | 21.306 us met |
+| sf_hot_low | 0.60072 V met | 0.83657 mV met | 0.59988 V met | 0.60104 V met | 0 us met | 0 us met | 24.776 us met |
+| sf_hot_high | 0.60084 V met | 0.80791 mV met | 0.60009 V met | 0.60134 V met | 0 us met | 0 us met | 27.108 us met |
+| fs_cold_low | 0.60235 V met | 0.54058 mV met | 0.6018 V met | 0.6027 V met | 0 us met | 0 us met | 21.86 us met |
+| fs_cold_high | 0.60237 V met | 0.7601 mV met | 0.6016 V met | 0.60311 V met | 0 us met | 0 us met | 19.872 us met |
+| fs_hot_low | 0.60226 V met | 1.0459 mV met | 0.60146 V met | 0.60286 V met | 0 us met | 0 us met | 25.492 us met |
+| fs_hot_high | 0.60249 V met | 0.90046 mV met | 0.60163 V met | 0.60287 V met | 0 us met | 0 us met | 26.606 us met |
+| ss_lowrc_cold | 0.60187 V met | 0.70439 mV met | 0.60117 V met | 0.60225 V met | 0 us met | 0 us met | 20.332 us met |
+| ff_highrc_hot | 0.602 V met | 0.95041 mV met | 0.60119 V met | 0.60256 V met | 0 us met | 0 us met | 26.469 us met |
 
 ## supplydip (vref_startup)
 
 | crossing | supplydip_vref | supplydip_recover |
 |---|---|---|
-| ss_hot_low | 0.60206 V met | 22.265 us met |
-| ff_cold_high | 0.60142 V met | 15.726 us met |
-| sf_cold_low | 0.60044 V met | 13.705 us met |
-| sf_cold_high | 0.60048 V met | 12.623 us met |
-| sf_hot_low | 0.60077 V met | 23.161 us met |
-| sf_hot_high | 0.60088 V met | 23.991 us met |
-| fs_cold_low | 0.60235 V met | 12.195 us met |
-| fs_cold_high | 0.60237 V met | 13.421 us met |
-| fs_hot_low | 0.60229 V met | 21.933 us met |
-| fs_hot_high | 0.60251 V met | 23.729 us met |
-| ss_lowrc_cold | 0.60188 V met | 15.64 us met |
-| ff_highrc_hot | 0.60204 V met | 25.947 us met |
+| ss_hot_low | 0.60202 V met | 23.146 us met |
+| ff_cold_high | 0.60142 V met | 15.58 us met |
+| sf_cold_low | 0.60044 V met | 14.873 us met |
+| sf_cold_high | 0.60048 V met | 10.322 us met |
+| sf_hot_low | 0.60072 V met | 23.945 us met |
+| sf_hot_high | 0.60084 V met | 24.861 us met |
+| fs_cold_low | 0.60234 V met | 13.489 us met |
+| fs_cold_high | 0.60237 V met | 12.527 us met |
+| fs_hot_low | 0.60225 V met | 22.905 us met |
+| fs_hot_high | 0.60248 V met | 24.553 us met |
+| ss_lowrc_cold | 0.60187 V met | 15.888 us met |
+| ff_highrc_hot | 0.602 V met | 27.174 us met |
 
 ## deadzone (vref_startup floor)
 
 | crossing | deadzone_forced | deadzone_recover_fast | deadzone_recover_lp | deadzone_vref |
 |---|---|---|---|---|
-| ss_hot_low | 0.20016 share met | 4.7195 us missed | 24.059 us met | 0.60206 V met |
-| ff_cold_high | 0.18691 share met | 8.5665 us missed | 16.09 us met | 0.60142 V met |
-| sf_cold_low | 0.18282 share met | 5.0406 us missed | 14.206 us met | 0.60044 V met |
-| sf_cold_high | 0.18371 share met | 4.1207 us missed | 12.849 us met | 0.60048 V met |
-| sf_hot_low | 0.20378 share met | 4.7162 us missed | 24.013 us met | 0.60077 V met |
-| sf_hot_high | 0.20424 share met | 4.4505 us missed | 22.31 us met | 0.60088 V met |
-| fs_cold_low | 0.18241 share met | 4.5206 us missed | 13.176 us met | 0.60235 V met |
-| fs_cold_high | 0.18383 share met | 7.9141 us missed | 16.107 us met | 0.60237 V met |
-| fs_hot_low | 0.20339 share met | 4.6281 us missed | 24.189 us met | 0.60229 V met |
-| fs_hot_high | 0.20407 share met | 4.3527 us missed | 21.981 us met | 0.60251 V met |
-| ss_lowrc_cold | 0.1533 share met | 3.9466 us met | 13.468 us met | 0.60188 V met |
-| ff_highrc_hot | 0.23601 share met | 4.2542 us missed | 23.68 us met | 0.60204 V met |
+| ss_hot_low | 0.20018 share met | 4.8419 us missed | 24.764 us met | 0.60202 V met |
+| ff_cold_high | 0.18693 share met | 8.5789 us missed | 12.625 us met | 0.60142 V met |
+| sf_cold_low | 0.18283 share met | 5.045 us missed | 11.339 us met | 0.60044 V met |
+| sf_cold_high | 0.18372 share met | 4.1448 us missed | 12.822 us met | 0.60048 V met |
+| sf_hot_low | 0.2038 share met | 4.7919 us missed | 24.741 us met | 0.60072 V met |
+| sf_hot_high | 0.20426 share met | 4.5335 us missed | 23.194 us met | 0.60084 V met |
+| fs_cold_low | 0.18242 share met | 4.5396 us missed | 12.379 us met | 0.60234 V met |
+| fs_cold_high | 0.18386 share met | 7.9618 us missed | 15.523 us met | 0.60237 V met |
+| fs_hot_low | 0.20341 share met | 4.7843 us missed | 24.741 us met | 0.60225 V met |
+| fs_hot_high | 0.20409 share met | 4.5467 us missed | 22.758 us met | 0.60248 V met |
+| ss_lowrc_cold | 0.15331 share met | 3.9645 us met | 13.619 us met | 0.60187 V met |
+| ff_highrc_hot | 0.23604 share met | 4.2876 us missed | 24.643 us met | 0.602 V met |
 
 The tempco bench is not run here: at 34 settled transients a mode it takes about
 7 minutes a crossing in our first run, so the drift of VREF at the crossings is not characterised.
 
 ## Misses
 
-- loop at ff_highrc_hot: opamp_offset -4.1173 mV
-- enable at ss_hot_low: settle_fast 5.1978 us
-- enable at ff_cold_high: settle_fast 5.8848 us
-- enable at sf_cold_low: settle_fast 6.4999 us
-- enable at sf_cold_high: settle_fast 5.7355 us
-- enable at sf_hot_low: settle_fast 5.2751 us
-- enable at sf_hot_high: settle_fast 4.5817 us
-- enable at fs_cold_low: settle_fast 6.7731 us
-- enable at fs_cold_high: settle_fast 5.2817 us
-- enable at fs_hot_low: settle_fast 5.3144 us
-- enable at fs_hot_high: settle_fast 4.3402 us
-- enable at ss_lowrc_cold: settle_fast 5.9393 us
-- enable at ff_highrc_hot: settle_fast 6.6087 us
-- modestep at ss_hot_low: modestep_glitch 83.333 mV
-- modestep at ss_hot_low: modestep_low 0.51836 V
-- modestep at ss_hot_low: modestep_high 0.66282 V
-- modestep at ss_hot_low: mode_rise_settle 4.7257 us
-- modestep at ff_cold_high: modestep_glitch 173.29 mV
-- modestep at ff_cold_high: modestep_low 0.42808 V
-- modestep at ff_cold_high: modestep_high 0.67541 V
-- modestep at sf_cold_low: modestep_glitch 81.103 mV
-- modestep at sf_cold_low: modestep_low 0.51923 V
-- modestep at sf_cold_low: modestep_high 0.64277 V
-- modestep at sf_cold_high: modestep_glitch 139.51 mV
-- modestep at sf_cold_high: modestep_low 0.46094 V
-- modestep at sf_cold_high: modestep_high 0.65571 V
-- modestep at sf_hot_low: modestep_glitch 81.569 mV
-- modestep at sf_hot_low: modestep_low 0.5187 V
-- modestep at sf_hot_low: modestep_high 0.66067 V
-- modestep at sf_hot_low: mode_rise_settle 4.7987 us
-- modestep at sf_hot_high: modestep_glitch 70.944 mV
-- modestep at sf_hot_high: modestep_low 0.53009 V
-- modestep at sf_hot_high: modestep_high 0.66955 V
-- modestep at sf_hot_high: mode_rise_settle 4.7364 us
-- modestep at fs_cold_low: modestep_glitch 118.1 mV
-- modestep at fs_cold_low: modestep_low 0.48425 V
-- modestep at fs_cold_low: modestep_high 0.64824 V
-- modestep at fs_cold_high: modestep_glitch 182.34 mV
-- modestep at fs_cold_high: modestep_low 0.42 V
-- modestep at fs_cold_high: modestep_high 0.67102 V
-- modestep at fs_hot_low: modestep_glitch 85.625 mV
-- modestep at fs_hot_low: modestep_low 0.51623 V
-- modestep at fs_hot_low: modestep_high 0.66394 V
-- modestep at fs_hot_low: mode_rise_settle 4.7309 us
-- modestep at fs_hot_high: modestep_glitch 72.406 mV
-- modestep at fs_hot_high: modestep_low 0.52992 V
-- modestep at fs_hot_high: modestep_high 0.67357 V
-- modestep at fs_hot_high: mode_rise_settle 4.6801 us
-- modestep at ss_lowrc_cold: modestep_glitch 81.359 mV
-- modestep at ss_lowrc_cold: modestep_low 0.52052 V
-- modestep at ss_lowrc_cold: modestep_high 0.64697 V
-- modestep at ff_highrc_hot: modestep_glitch 72.74 mV
-- modestep at ff_highrc_hot: modestep_low 0.5293 V
-- modestep at ff_highrc_hot: modestep_high 0.66982 V
-- modestep at ff_highrc_hot: mode_rise_settle 4.2216 us
-- deadzone at ss_hot_low: deadzone_recover_fast 4.7195 us
-- deadzone at ff_cold_high: deadzone_recover_fast 8.5665 us
-- deadzone at sf_cold_low: deadzone_recover_fast 5.0406 us
-- deadzone at sf_cold_high: deadzone_recover_fast 4.1207 us
-- deadzone at sf_hot_low: deadzone_recover_fast 4.7162 us
-- deadzone at sf_hot_high: deadzone_recover_fast 4.4505 us
-- deadzone at fs_cold_low: deadzone_recover_fast 4.5206 us
-- deadzone at fs_cold_high: deadzone_recover_fast 7.9141 us
-- deadzone at fs_hot_low: deadzone_recover_fast 4.6281 us
-- deadzone at fs_hot_high: deadzone_recover_fast 4.3527 us
-- deadzone at ff_highrc_hot: deadzone_recover_fast 4.2542 us
+- loop at ff_highrc_hot: opamp_offset -4.1141 mV
+- enable at ss_hot_low: settle_fast 5.626 us
+- enable at ff_cold_high: settle_fast 6.3419 us
+- enable at sf_cold_low: settle_fast 6.6235 us
+- enable at sf_cold_high: settle_fast 5.6661 us
+- enable at sf_hot_low: settle_fast 5.4348 us
+- enable at sf_hot_high: settle_fast 4.7683 us
+- enable at fs_cold_low: settle_fast 6.8926 us
+- enable at fs_cold_high: settle_fast 5.978 us
+- enable at fs_hot_low: settle_fast 5.851 us
+- enable at fs_hot_high: settle_fast 4.969 us
+- enable at ss_lowrc_cold: settle_fast 5.9827 us
+- enable at ff_highrc_hot: settle_fast 6.7507 us
+- deadzone at ss_hot_low: deadzone_recover_fast 4.8419 us
+- deadzone at ff_cold_high: deadzone_recover_fast 8.5789 us
+- deadzone at sf_cold_low: deadzone_recover_fast 5.045 us
+- deadzone at sf_cold_high: deadzone_recover_fast 4.1448 us
+- deadzone at sf_hot_low: deadzone_recover_fast 4.7919 us
+- deadzone at sf_hot_high: deadzone_recover_fast 4.5335 us
+- deadzone at fs_cold_low: deadzone_recover_fast 4.5396 us
+- deadzone at fs_cold_high: deadzone_recover_fast 7.9618 us
+- deadzone at fs_hot_low: deadzone_recover_fast 4.7843 us
+- deadzone at fs_hot_high: deadzone_recover_fast 4.5467 us
+- deadzone at ff_highrc_hot: deadzone_recover_fast 4.2876 us

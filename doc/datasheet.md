@@ -32,7 +32,7 @@ Every figure in this sheet is untrimmed: no device, resistor or current is adjus
 | 1 | 0 | low-power | see idd_lp below (8 uA limit) | see settle_lp (40 us limit) | op-amp tail 0.4 uA, 1.2 MOhm nulling resistor, filter on the P3 gates |
 | 1 | 1 | fast | see idd_fast below (40 uA limit) | see settle_fast (4 us limit, open) | tail 4.4 uA from its own reference diode, with fast load, second-stage and MPD legs |
 
-A MODE change while EN is high does not restart the reference: the start-up latch stays released. VREF still steps at the switch (row modestep_glitch, open) and recovers within the settling figures below. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
+A MODE change while EN is high does not restart the reference: the start-up latch stays released. The mode legs switch on a MODE delayed by 0.17 to 0.44 us, and for a window from each MODE edge (6.5 to 6.9 us into fast mode, 21 to 24 us into low power over the corners) P3's gates, the curvature tail's gate and the curvature pair's gate are held, so VREF moves by under 1 mV through the change (rows modestep_glitch, modestep_low, modestep_high) and stays inside the 0.2 % band after it (mode_rise_settle, mode_fall_settle). Every MODE edge restarts the window, so pulses and gaps shorter than it are held through as well (modepulse rows). The hold is armed only at the end of the first window after the start-up lets go: a MODE edge during a wake leaves the wake to settle in the new mode (modewake rows). EN low disarms it and pulls P3's gates to VDDA, so power-down after a MODE change draws no more than power-down alone (modeoff rows). When the window ends VREF moves to the new mode's settled value; on nominal devices the modes differ by under 0.3 mV. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
 
 ## Results at each corner
 
@@ -180,13 +180,13 @@ The drawn core (`make layout-png`):
 
 ## Longer records
 
-Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). The crossings were run again on the cells of this sheet. The two records were made on the cells of the previous release, before the faster fast loop, the dead-zone floor, the re-centred curvature tail and the smaller divider MIMs, and were not run again; the low-power op-amp, the core's DC sizes and the mirror they sample are unchanged, but the curvature tail and pair are not, so their figures are of the earlier cells.
+Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). The crossings were run again on the cells of this sheet (`make crossings`, before CI's run of the same cells). The two records were made on the cells of the previous release, before the faster fast loop, the dead-zone floor, the re-centred curvature tail, the smaller divider MIMs and the held MODE change, and were not run again; the low-power op-amp, the core's DC sizes and the mirror they sample are unchanged, but the curvature tail and pair are not, so their figures are of the earlier cells.
 
 | record | command | result |
 |---|---|---|
 | mismatch, 300 samples, tt, 27 C, low-power | `make mismatch-300` | sigma/mean 1.696 % (limit 2 %), VREF 0.5701 to 0.6275 V; the first 30 samples give CI's 1.787 % |
 | VREF against supply, 1.62 to 1.98 V, each corner and mode | `make supply-sweep` | line regulation -0.016 to +0.40 mV/V; the run at ff_hot exits 1 because its low-power supply current (8.43 uA at 1.98 V, 125 C) is above the 8 uA that the specification states at tt and 27 C only |
-| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | fast settling from EN (4.3 to 6.8 us) and from the dead zone (3.9 to 8.6 us) and the MODE-switch rows are missed at every crossing, as at the locked corners; X - DA is -4.12 mV at ff with high R and C, 125 C (row 4 mV); every other row holds, VREF settles from EN in fast mode at fs, -40 C, 1.98 V (5.3 us, no half-on state) and low-power settling at ff with high R and C, 125 C is 29.3 us |
+| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | fast settling from EN (4.77 to 6.89 us) and from the dead zone (4.14 to 8.58 us) are missed at every crossing, as at the locked corners; X - DA is -4.11 mV at ff with high R and C, 125 C (row 4 mV); every other row holds: the MODE-switch rows at every crossing (step 0.54 to 1.05 mV), low-power settling from EN up to 32.2 us (fs, 125 C, 1.62 V), psrr_10k down to 34.0 dB (sf, -40 C, 1.62 V) |
 
 ## Not characterised
 
@@ -195,5 +195,6 @@ Runs that CI does not make are make targets; their results, failures too, are in
 - The four blocks other than the core are not drawn: their wiring is estimated, and their layout parasitics, matching and area are not known.
 - Loads other than 1 pF, resistive loads on VREF, and the settling into a sampled (switched-capacitor) load.
 - Supply ramps other than the start-up bench's, supply steps other than the 0.9 V dip, and ripple above 10 MHz.
+- Supply steps and ripple during a MODE hold window (P3's gates are then held on their own gate capacitance), and the hold under mismatch: the dummies' charge, the junction leakage balance on the held nodes and the window's length are simulated on nominal devices only.
 - Temperature outside -40 to 125 C, ageing, ESD and latch-up, and package stress on the pnps and resistors.
 - The trim of the curvature current (a later release).

@@ -312,3 +312,21 @@ Figures of met rows the changes above worsened (final tree against the previous 
 
 ## P3 ratio over temperature (bias, every corner)
 - Not mended: P3 sits 0.18 V above P1 in source-drain voltage at -40 C and 0.13 V below at 125 C, and the ratio moves +0.05 to -0.04 % (0.38 to 0.54 mV of VREF over the corners). It is linear in temperature to 10 uV, so it lies in the slope that R2 is set for; removing it would need R2 set again in the drawn core, and a cascode would take a bias branch (low-power current, 7.70 of 8 uA at tt) and add a pole at A and B.
+
+## Held MODE change (bias, tt, ss_cold, ff_hot, modestep and scratch probes)
+The output branch is now held through a MODE change: P3's gates G3 (with the curvature tail's gate, moved from VG to G3) and the curvature pair's gate TCH are cut off for a window from each MODE edge, while the legs switch on a MODE delayed by 0.17 to 0.44 us. Each step below was a `signoff sim` run of the modestep bench, or a scratch copy of it with inner nodes saved, at the corners named.
+- Failed: the first cut put the window's bank copy (the current that charges CW) on G3. When CW is reset from VDDA to 0 the copy leaves triode, and its gate-drain capacitance (half its gate, 4 um2) took G3 down 14 mV: VREF rose 45 mV at tt. Fix: the copy's gate on VG, which the loop drives, and the copy at minimum size (W 0.42 / L 0.5), so the reset kicks VG by under 0.1 mV.
+- Failed: an NMOS of L 20 in the delay inverter stopped the operating point at ss_cold (singular matrix), as in the start-up. Fix: L 19.
+- Failed: with a switch and a half-size dummy on each side of G3 (to VG in fast mode, to the filter in low power), G3 fell 1 mV in 25 us at ff_hot (VREF +3 mV): six NMOS junctions leak about 8 pA each at 125 C against the power-down clamp's 11 pA the other way, and P3, in weak inversion, gives G3 only about 0.9 pF. Fix: one hold switch between G3 and a node M that the mode switches drive, its dummy sharing the switch's drain, and the clamp widened to W 1.2 so its junction takes most of theirs. G3 now falls 0.065 mV over the 23.8 us window at ff_hot, and VREF rises 0.35 mV from 2 us after the edge to the end of it (scratch probe, MODE falling into low power).
+- Failed: TCH held on a 1 pF MIM with a dummy: the charge left on TCH at the end of the window went into TC, a tap of the core's CTAT leg, at once; node A and the loop took about 2 us to recover, and VREF left the 0.2 % band after MODE rose at ff_hot (8.8 us against 4 us). Without the MIM and the dummy the same happened (8.7 us). Fix: the TC switch at minimum size with no dummy, opened at once and closed in about 0.5 us through a slow inverter (PMOS L 19 on a 0.13 pF gate capacitor), so the loop follows the charge as it comes. A 0.5 pF MIM on TCH on top of that cut TCH's drift but slowed the EN re-rise in fast mode from 4.9 to 6.7 us at tt (the MIM hangs on the TC tap); not kept.
+- Failed: a smaller G3 switch (L 0.3, dummy L 0.15) gave 1.1 / 1.4 mV at ff_hot against 0.8 / 0.9 mV and 8.6 us after MODE rose; slowing the G3 switch as well as the TC switch gave 2.2 mV and 7.7 us. Not kept.
+- Failed: at ss_cold VREF sat 1.1 mV high through the window after MODE fell: CW's reset kicked VG, which G3 still followed until the hold closed. Fix: the minimum bank copy above; 0.47 mV now.
+- Tried: the filter bypassed until the hold is armed (G3 on VG while waking in low power), to win back the low-power start. Settling from EN in low power rose from 24.2 to 27.5 us at tt and 28.8 to 31.4 us at ss_cold. Not kept.
+
+Figures of met rows that the held change worsened, each against the README's table of the previous tree, from `signoff sim` at the three corners: start-up from a supply ramp in low-power mode 18.9 to 24.7 us at tt (the curvature tail now follows VG through the P3 filter, 2.5 us; with its gate back on VG it was 18.7 us); settling after 1 us of EN low in low-power mode 20.2 to 21.9 us at tt; settle_lp 28.5 to 28.9 us at ss_cold; supply-dip recovery 20.8 to 21.3 us at ss_cold and 19.8 to 20.4 us at tt; dead-zone recovery in low-power mode 18.0 to 18.5 us at tt and 23.9 to 24.0 us at ff_hot; psrr_10k 40.4 to 40.0 dB at tt and 35.8 to 35.0 dB at ss_cold; power-down current 0.62 to 0.67 nA at tt and 6.39 to 6.44 nA at ff_hot (more junctions); box drift in fast mode 3.69 to 4.10 ppm/C at tt (tempco bench; 3.62 to 4.02 in the model bench's transistor run), since VREF at 125 C settles 40 to 45 uV lower in both; the cause was not found: the tail's gate back on VG, the TC switch held closed, the window's copy off, the clamp at its old size, the hold switch held closed and the mode switches held, on copies, singly and all at once, each left it (a settled run at tt, 125 C, fast mode), and the pulls below alone do not move it; the model's own drift 3.78 to 4.12 ppm/C (low power) and 3.48 to 3.78 (fast) at tt, where the fitted op-amp offset at the hot end moved by up to 7 uV; and the pending settle_fast 5.78 to 5.89 us at tt, 6.40 to 6.53 us at ss_cold and 4.4 to 4.7 us at ff_hot (the tail's gate on G3 through two switches, and the pulls below). Each met row still holds. At the twelve crossings (`make crossings` on this tree against the previous table) the same cause shows: low-power settling from EN 1 to 3 us slower (32.2 us at fs, 125 C, 1.62 V, against 30.8), start-up in low-power mode up to 3.6 us slower (29.0 us at ss, 125 C, 1.62 V), supply-dip recovery and the EN re-rise in low-power mode 1 to 4 us slower, psrr_10k 0.5 to 1.1 dB lower (34.0 dB at sf, -40 C, 1.62 V, against 35.1), and the pending settle_fast up to 0.7 us slower (5.98 us at fs, -40 C, 1.98 V, against 5.28).
+
+## Floating nodes in low-power mode (bias, tt, scratch and model decks)
+- Failed: in low-power mode, once the start-up had let go, the fast-tail reference chain (SFRS 1.27 V, NFR 0.21 V) and the P3-filter replica leg (GR 1.33 V) had no current and no defined level, and the model bench's curvature deck needed gmin stepping at almost every point under signoff's start-up file.
+- Fix: pulls of minimum size, each on a leg that is already off, so no current flows: SFRS and NFR to ground, GR and NGR to VDDA, and the fast tail's drain TF to VDDA (it floated to 1.97 V once the chain was held), all released in fast mode and while the start-up runs. GT stays on its diode, near 1.2 V: held at VDDA, the fast tail woke 0.3 us later (MODE glitch at tt 80 to 156 mV before the hold, fast settling from EN 5.78 to 6.13 us).
+- Not mended: under signoff's start-up file (`ngbehavior=hsa`) the curvature deck now needs no gmin stepping but still takes 191 to 222 s at tt against 23 s with the model bench's own file, since HSPICE compatibility multiplies Newton's iterations about tenfold; the deck keeps the bench's own file for CI time, with its currents within 15 pA of the other. The offset decks still need it in fast mode, where 240 gmin steppings took 41 s against 1.8 s.
+- Worse: the MODE glitch before the hold rose from 79.7 to 84.8 mV at tt and settle_fast from 5.78 to 5.84 us (tt), and the low-power box drift at tt from 2.92 to 3.09 ppm/C.
