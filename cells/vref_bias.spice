@@ -166,10 +166,10 @@ xnhi HOLDB HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 
 xphi HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * curvature pair's gate held on TCH
 * TC is a tap of the core's CTAT leg: the charge its switch takes back on closing
-* would kick node A and the loop. Closed slowly, that charge comes in over about
-* 0.5 us, which the loop follows; it opens at once.
+* would kick node A and the loop. Closed slowly (HSR rises in 0.67 us, 10 to 90 %,
+* at ss_cold), that charge comes in as the loop follows; it opens at once.
 xnsr HSR HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ fast off
-xpsr HSR HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ slow on, about 0.5 uA
+xpsr HSR HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ slow on; L 19, the kit fails at ss for 20
 xcsr VSSA HSR VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ gate capacitor, 0.13 pF
 xstc TC HSR TCH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ TC through, not holding; minimum charge, no dummy
 
