@@ -212,7 +212,7 @@ One reviewer with no part in the design read the specification, the revised plan
 Review of the revision for the release
 --------------------------------------
 
-One reviewer, given the specification, the whole plan with its revision for the release, a trial of the held MODE change and the landed cells and notes, hunted faults across the held MODE change, the trim and the budgets by reading and hand calculation; nothing was simulated in the review. Rows 31 and 32 are its findings on the held MODE change, numbered 15 and 19 in its own list; its findings on the mode difference of real parts and on the trim come with the work they concern. The figures are from `signoff sim` runs of this tree at tt, ss_cold and ff_hot unless a row names another run.
+One reviewer, given the specification, the whole plan with its revision for the release, a trial of the held MODE change and the landed cells and notes, hunted faults across the held MODE change, the trim and the budgets by reading and hand calculation; nothing was simulated in the review. Rows 31 and 32 are its findings on the held MODE change, numbered 15 and 19 in its own list; its findings on the mode difference of real parts and on the trim come with the work they concern. The figures are from the CI run named in the README's results table (tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -232,4 +232,4 @@ One reviewer, given the specification, the whole plan with its revision for the 
      - A MODE edge during the wake freezes G3 at the start's level for the whole window (VREF 1.09 V at ff_hot, fast mode, MODE falling 1.5 us after EN); EN falling inside a hold leaves G3 unclamped once a bank-copy delay stops, and P3 drives about 3 uA into the VREF pull-down.
      - medium
      - A latch arms the hold only at the end of the first window after the start-up lets go (the window is held empty while the start-up runs and in power-down, and every MODE edge restarts it), so the wake settles with G3 on VG or the filter; EN low (through the start-up's state) disarms it at once, and a PMOS clamp pulls G3 to VDDA with VG, so P3 is off.
-     - modewake (MODE switched 0.5, 1.5 and 3 us after EN rises, both ways) with modewake_settle1 to 3 (20.9 to 28.9 us against 40) and modewake_vref1 to 3; modeoff (EN falling 5 us after MODE, inside the hold) with modeoff_ipd (3.6 to 9.6 nA at 27 C against 20 nA), modeoff_reenable and modeoff_vref; power-up with MODE high is the startup bench in fast mode.
+     - modewake (MODE switched 0.5, 1.5 and 3 us after EN rises, both ways) with modewake_settle1 to 3 (5.2 to 26.8 us against 40) and modewake_vref1 to 3; modeoff (EN falling 5 us after MODE, inside the hold) with modeoff_ipd (3.3 to 9.6 nA at 27 C against 20 nA), modeoff_reenable and modeoff_vref; power-up with MODE high is the startup bench in fast mode.

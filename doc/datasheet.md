@@ -36,44 +36,54 @@ A MODE change while EN is high does not restart the reference: the start-up latc
 
 ## Results at each corner
 
-The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit 710a06b (the tree before this sheet's tables were written from it; 16 min for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
+The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit c61a010 (the tree before this sheet's tables were written from it; 29 min 10 s for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
 
 <!-- results: made by doc/datasheet.py -->
 | figure | limit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | worst margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | settled VREF, tt | >= 0.594 and <= 0.606 V | 0.6015 | 0.6016 | - | - | - | - | 0.00442 | extracted core | met |
-| settled VREF | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.601 | 0.00943 | extracted core | met |
-| box-method TC at 1.8 V | <= 40 ppm/C | 2.925 | 3.694 | 3.098 | 3.388 | 4.282 | 3.954 | 35.7 | extracted core | met |
-| box-method TC at 1.8 V, tt | <= 20 ppm/C | 2.925 | 3.694 | - | - | - | - | 16.3 | extracted core | met |
-| box-method TC, stretch | <= 12 ppm/C | 2.925 | 3.694 | - | - | - | - | 8.31 | extracted core | stretch, met |
-| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01614 | - | - | - | - | - | 0.00386 | extracted core | met |
-| settling from EN, fast | <= 4 us | - | 5.782 | - | 6.399 | - | 4.435 | -2.4 | extracted core | open |
-| settling from EN, low-power | <= 40 us | 24.85 | - | 28.52 | - | 27.03 | - | 11.5 | extracted core | met |
-| start-up from a supply ramp | <= 40 us | 18.89 | 5.2 | 29.26 | 7.535 | 21.73 | 3.273 | 10.7 | extracted core | met |
-| loop phase margin | >= 50 deg | 54.82 | 62.5 | 58.1 | 55.91 | 51.84 | 55.72 | 1.84 | extracted core | met |
-| supply rejection at 10 kHz | >= 30 dB | 40.43 | - | 35.78 | - | 40.47 | - | 5.78 | extracted core | met |
-| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.37 | 15.66 | 14.27 | 14.79 | 15.41 | 13.93 | 7.93 | extracted core | met |
+| settled VREF | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.6009 | 0.00943 | extracted core | met |
+| box-method TC at 1.8 V | <= 40 ppm/C | 3.029 | 4.108 | 3.141 | 3.854 | 3.94 | 4.317 | 35.7 | extracted core | met |
+| box-method TC at 1.8 V, tt | <= 20 ppm/C | 3.029 | 4.108 | - | - | - | - | 15.9 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 3.029 | 4.108 | - | - | - | - | 7.89 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01861 | - | - | - | - | - | 0.00139 | extracted core | met |
+| settling from EN, fast | <= 4 us | - | 5.894 | - | 6.527 | - | 4.676 | -2.53 | extracted core | open |
+| settling from EN, low-power | <= 40 us | 24.16 | - | 28.89 | - | 26.65 | - | 11.1 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 24.73 | 5.278 | 28.51 | 7.581 | 21.96 | 3.304 | 11.5 | extracted core | met |
+| loop phase margin | >= 50 deg | 55.54 | 63.23 | 58.76 | 56.28 | 52.65 | 56.78 | 2.65 | extracted core | met |
+| supply rejection at 10 kHz | >= 30 dB | 39.99 | - | 35 | - | 39.89 | - | 5 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.52 | 16.62 | 14.26 | 15.52 | 15.73 | 14.95 | 8.26 | extracted core | met |
 | supply current, low-power | <= 8 uA | 7.689 | - | - | - | - | - | 0.311 | extracted core | met |
 | supply current, fast | <= 40 uA | - | 27.24 | - | - | - | - | 12.8 | extracted core | met |
-| power-down current at 27 C, stretch | <= 20 nA | 0.6234 | - | 0.1378 | - | 6.385 | - | 13.6 | extracted core | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 79.73 | 79.42 | 97.07 | 96.25 | 71.67 | 71.52 | -91.1 | extracted core | open |
-| lowest VREF through MODE switches | >= 0.588 V | 0.5218 | 0.5222 | 0.5055 | 0.5062 | 0.5297 | 0.5297 | -0.0825 | extracted core | open |
-| highest VREF through MODE switches | <= 0.612 V | 0.657 | 0.6569 | 0.6456 | 0.6456 | 0.6724 | 0.6725 | -0.0605 | extracted core | open |
-| settling after MODE rises | <= 4 us | 4.71 | 4.712 | 3.949 | 3.948 | 4.128 | 4.129 | -0.712 | extracted core | open |
-| settling after MODE falls | <= 40 us | 19.5 | 19.5 | 14.34 | 14.34 | 19.6 | 19.6 | 20.4 | extracted core | met |
-| settling after 1 us of EN low | <= 40 us | 20.17 | 4.658 | 19.76 | 5.442 | 27.81 | 5.084 | 12.2 | extracted core | met |
-| settling after a dip of VDDA to 0.9 V | <= 40 us | 19.8 | 4.684 | 20.83 | 5.549 | 19.4 | 10.14 | 19.2 | extracted core | met |
-| bank held in the dead zone, share of its settled current | <= 0.3 share | 0.1889 | 0.189 | 0.204 | 0.204 | 0.1766 | 0.1774 | 0.096 | extracted core | met |
-| recovery from the dead zone, fast | <= 4 us | - | 4.706 | - | 6.233 | - | 3.876 | -2.23 | extracted core | open |
-| recovery from the dead zone, low-power | <= 40 us | 18.01 | - | 13.18 | - | 23.88 | - | 16.1 | extracted core | met |
-| settled VREF after the dead zone | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.601 | 0.00943 | extracted core | met |
-| VREF after the dip | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.601 | 0.00943 | extracted core | met |
-| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.5802 | 0.5732 | - | - | - | - | 0.0332 | extracted core | met |
-| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07372 | -0.6768 | 1.605 | 2.215 | -1.69 | -3.804 | 0.196 | extracted core | met |
+| power-down current at 27 C, stretch | <= 20 nA | 0.6703 | - | 0.1783 | - | 6.443 | - | 13.6 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 0.7124 | 0.7034 | 0.4652 | 0.4266 | 0.6793 | 0.906 | 5.09 | extracted core | met |
+| lowest VREF through MODE switches | >= 0.588 V | 0.601 | 0.601 | 0.6021 | 0.6021 | 0.6005 | 0.6005 | 0.0125 | extracted core | met |
+| highest VREF through MODE switches | <= 0.612 V | 0.6023 | 0.6023 | 0.6029 | 0.6029 | 0.6018 | 0.6018 | 0.00908 | extracted core | met |
+| settling after MODE rises | <= 4 us | 0 | 0 | 0 | 0 | 0 | 0 | 4 | extracted core | met |
+| settling after MODE falls | <= 40 us | 0 | 0 | 0 | 0 | 0 | 0 | 40 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 21.93 | 4.826 | 25.11 | 4.967 | 27.33 | 5.212 | 12.7 | extracted core | met |
+| VREF step through MODE pulses of 0.3 to 15 us | <= 6 mV | 0.9195 | 0.6836 | 0.8996 | 0.4645 | 0.6852 | 0.8034 | 5.08 | extracted core | met |
+| lowest VREF through MODE pulses | >= 0.588 V | 0.6006 | 0.6011 | 0.6017 | 0.602 | 0.6005 | 0.6004 | 0.0124 | extracted core | met |
+| highest VREF through MODE pulses | <= 0.612 V | 0.6022 | 0.6023 | 0.6029 | 0.603 | 0.6018 | 0.6017 | 0.00904 | extracted core | met |
+| settling after the last pulse, into low power | <= 40 us | 0 | - | 0 | - | 0 | - | 40 | extracted core | met |
+| settling after the last pulse, into fast mode | <= 4 us | - | 0 | - | 0 | - | 0 | 4 | extracted core | met |
+| settling from EN, MODE switched 0.5 us after it | <= 40 us | 5.96 | 22.61 | 7.055 | 26.81 | 5.208 | 22.49 | 13.2 | extracted core | met |
+| settling from EN, MODE switched 1.5 us after it | <= 40 us | 6.408 | 21.12 | 7.984 | 24.08 | 6.435 | 21.36 | 15.9 | extracted core | met |
+| settling from EN, MODE switched 3 us after it | <= 40 us | 7.818 | 22.96 | 9.252 | 23.61 | 7.749 | 23.07 | 16.4 | extracted core | met |
+| power-down current after EN falls inside a hold, 27 C | <= 20 nA | 3.983 | 3.712 | 3.6 | 3.33 | 9.596 | 9.358 | 10.4 | extracted core | met |
+| settling after EN low inside a hold | <= 40 us | 5.417 | 24.07 | 6.964 | 27.74 | 5.135 | 25.63 | 12.3 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.44 | 4.745 | 21.32 | 5.589 | 20.11 | 9.46 | 18.7 | extracted core | met |
+| bank held in the dead zone, share of its settled current | <= 0.3 share | 0.1889 | 0.189 | 0.204 | 0.204 | 0.1767 | 0.1774 | 0.096 | extracted core | met |
+| recovery from the dead zone, fast | <= 4 us | - | 4.749 | - | 6.231 | - | 3.97 | -2.23 | extracted core | open |
+| recovery from the dead zone, low-power | <= 40 us | 18.55 | - | 16.37 | - | 23.99 | - | 16 | extracted core | met |
+| settled VREF after the dead zone | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.6009 | 0.00943 | extracted core | met |
+| VREF after the dip | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.6009 | 0.00943 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.5692 | 0.5667 | - | - | - | - | 0.0267 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07295 | -0.6767 | 1.605 | 2.215 | -1.693 | -3.802 | 0.198 | extracted core | met |
 | op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4938 | 0.1921 | 0.1335 | 1.053 | 0.9095 | 0.0335 | extracted core | met |
-| model against transistors, -40 to 125 C | <= 1 mV | 0.4584 | 0.0352 | 0.4494 | 0.05746 | 0.608 | 0.02143 | 0.392 | model and extracted core | met |
-| box-method drift of the model's VREF | <= 20 ppm/C | 3.778 | 3.483 | 4.52 | 3.119 | 3.806 | 3.81 | 15.5 | model | met |
-| poly resistors' share of the output noise | >= 0.05 share | 0.4835 | 0.5877 | 0.5175 | 0.5964 | 0.4539 | 0.5998 | 0.404 | estimate from .noise | met |
+| model against transistors, -40 to 125 C | <= 1 mV | 0.4517 | 0.03181 | 0.4299 | 0.0707 | 0.4568 | 0.01718 | 0.543 | model and extracted core | met |
+| box-method drift of the model's VREF | <= 20 ppm/C | 4.117 | 3.782 | 4.897 | 3.499 | 4.069 | 3.906 | 15.1 | model | met |
+| poly resistors' share of the output noise | >= 0.05 share | 0.4826 | 0.5875 | 0.5162 | 0.5962 | 0.4531 | 0.5992 | 0.403 | estimate from .noise | met |
 <!-- end of results -->
 
 ## Model
@@ -91,15 +101,15 @@ The op-amp's offset bench leaves the start-up out: with it the latch flips in th
 <!-- model: made by doc/datasheet.py -->
 | figure | unit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | source |
 |---|---|---|---|---|---|---|---|---|
-| largest gap, model to transistors | mV | 0.4584 | 0.0352 | 0.4494 | 0.05746 | 0.608 | 0.02143 | model and extracted core |
+| largest gap, model to transistors | mV | 0.4517 | 0.03181 | 0.4299 | 0.0707 | 0.4568 | 0.01718 | model and extracted core |
 | VREF at 27 C | V | 0.6015 | 0.6016 | 0.6022 | 0.6022 | 0.6009 | 0.601 | model |
-| box-method drift, -40 to 125 C | ppm/C | 3.778 | 3.483 | 4.52 | 3.119 | 3.806 | 3.81 | model |
-| box-method drift of the same run's transistors (12 points) | ppm/C | 2.901 | 3.616 | 3.169 | 4.146 | 5.031 | 3.741 | extracted core |
+| box-method drift, -40 to 125 C | ppm/C | 4.117 | 3.782 | 4.897 | 3.499 | 4.069 | 3.906 | model |
+| box-method drift of the same run's transistors (12 points) | ppm/C | 2.83 | 4.019 | 3.099 | 4.629 | 4.164 | 4.063 | extracted core |
 | core current I0 at 27 C | uA | 1.063 | 1.063 | 0.9498 | 0.9498 | 1.225 | 1.225 | model |
 | delta VBE / VT at 27 C (ln 8 = 2.079) |  | 2.105 | 2.105 | 2.106 | 2.106 | 2.104 | 2.104 | model |
 | curvature current I_NL at 125 C | nA | 68.33 | 68.37 | 60.65 | 60.67 | 79.24 | 79.3 | model |
 | R4 I_NL at 125 C | mV | 13.58 | 13.59 | 13.51 | 13.51 | 13.65 | 13.66 | model |
-| VREF against supply at 27 C, 1.62 to 1.98 V | mV/V | 0.08592 | 0.4298 | 0.08592 | 0.4366 | 0.08391 | 0.4228 | model |
+| VREF against supply at 27 C, 1.62 to 1.98 V | mV/V | 0.09316 | 0.437 | 0.09292 | 0.4448 | 0.09012 | 0.429 | model |
 
 Block parameters at 27 C (`model_parameters.json` of each run; the op-amp's offset from the run of its own mode):
 
@@ -112,12 +122,12 @@ Block parameters at 27 C (`model_parameters.json` of each run; the op-amp's offs
 | R4 | 187.52 kOhm | 210.08 kOhm | 162.51 kOhm |
 | R4 tap beta | 0.4600 | 0.4600 | 0.4600 |
 | pnp slope factor | 1.0117 | 1.0120 | 1.0113 |
-| P3 ratio k3 at 1.8 V | 3.00045 | 3.00046 | 3.00044 |
+| P3 ratio k3 at 1.8 V | 3.00046 | 3.00047 | 3.00045 |
 | curvature tail ratio kc at 1.8 V | 0.1250 | 0.1246 | 0.1254 |
 | curvature pair n | 2.123 | 2.105 | 2.144 |
 | curvature pair offset | 21.01 mV | 21.61 mV | 20.31 mV |
-| op-amp VA - VB, low-power, 1.8 V | 0.60 uV | 1.87 uV | -0.59 uV |
-| op-amp VA - VB, fast, 1.8 V | -7.45 uV | -6.04 uV | -8.45 uV |
+| op-amp VA - VB, low-power, 1.8 V | 0.80 uV | 2.10 uV | -0.42 uV |
+| op-amp VA - VB, fast, 1.8 V | -7.25 uV | -5.81 uV | -8.27 uV |
 <!-- end of model -->
 
 ## Output noise, estimate from .noise
@@ -127,12 +137,12 @@ The noise bench (`benches/noise.sp`, run by the model bench at each corner and m
 <!-- noise: made by doc/datasheet.py -->
 | estimate from .noise | unit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast |
 |---|---|---|---|---|---|---|---|
-| spot noise at 10 Hz | nV/rtHz | 17596 | 23170 | 17112 | 21428 | 17236 | 23928 |
-| spot noise at 1 kHz | nV/rtHz | 3092 | 3485 | 2801 | 3152 | 3356 | 3721 |
-| spot noise at 100 kHz | nV/rtHz | 923.1 | 1772 | 746.6 | 1497 | 1134 | 2022 |
+| spot noise at 10 Hz | nV/rtHz | 17596 | 23171 | 17112 | 21428 | 17237 | 23929 |
+| spot noise at 1 kHz | nV/rtHz | 3093 | 3485 | 2802 | 3152 | 3359 | 3721 |
+| spot noise at 100 kHz | nV/rtHz | 891.1 | 1774 | 725.1 | 1498 | 1079 | 2026 |
 | integrated, 0.1 to 10 Hz | uV rms | 110.1 | 139.9 | 107.9 | 130.5 | 107.2 | 143.6 |
-| integrated, 10 Hz to 100 kHz | uV rms | 622.4 | 610.5 | 506.8 | 535.9 | 758.9 | 686.7 |
-| poly resistors' share, 10 Hz to 100 kHz |  | 0.4835 | 0.5877 | 0.5175 | 0.5964 | 0.4539 | 0.5998 |
+| integrated, 10 Hz to 100 kHz | uV rms | 616.6 | 610.8 | 502.7 | 536.1 | 747.5 | 687.3 |
+| poly resistors' share, 10 Hz to 100 kHz |  | 0.4826 | 0.5875 | 0.5162 | 0.5962 | 0.4531 | 0.5992 |
 <!-- end of noise -->
 
 In the per-device summary of the noise runs at tt, the noise from 0.1 to 10 Hz is flicker noise of Q1 and of the op-amp's load NMOS (the fast load legs in fast mode); from 10 Hz to 100 kHz the core resistors and the load share it. The core's gain from the op-amp's input to VREF (3 R4 / (0.4 R1), about 12) sets the level.
@@ -144,12 +154,12 @@ The drawn core's area is signoff's figure for `build/gds/vref_core.gds` in the s
 <!-- area: made by doc/datasheet.py -->
 | block | devices, um2 | estimated block, um2 |
 |---|---|---|
-| vref_bias | 16383 | 32765 |
+| vref_bias | 21546 | 43093 |
 | vref_opamp | 8982 | 17965 |
 | vref_curv | 178 | 355 |
 | vref_startup | 29255 | 58510 |
 | vref_core, drawn | - | 21438 |
-| macro, estimate | - | 131033 (0.131 mm2) |
+| macro, estimate | - | 141361 (0.141 mm2) |
 <!-- end of area -->
 
 ## Curves

@@ -323,7 +323,7 @@ The output branch is now held through a MODE change: P3's gates G3 (with the cur
 - Failed: at ss_cold VREF sat 1.1 mV high through the window after MODE fell: CW's reset kicked VG, which G3 still followed until the hold closed. Fix: the minimum bank copy above; 0.47 mV now.
 - Tried: the filter bypassed until the hold is armed (G3 on VG while waking in low power), to win back the low-power start. Settling from EN in low power rose from 24.2 to 27.5 us at tt and 28.8 to 31.4 us at ss_cold. Not kept.
 
-Figures of met rows that the held change worsened, each against the README's table of the previous tree, from `signoff sim` at the three corners: start-up from a supply ramp in low-power mode 18.9 to 24.7 us at tt (the curvature tail now follows VG through the P3 filter, 2.5 us; with its gate back on VG it was 18.7 us); settling after 1 us of EN low in low-power mode 20.2 to 21.9 us at tt; settle_lp 28.5 to 28.9 us at ss_cold; supply-dip recovery 20.8 to 21.3 us at ss_cold and 19.8 to 20.4 us at tt; dead-zone recovery in low-power mode 18.0 to 18.5 us at tt and 23.9 to 24.0 us at ff_hot; psrr_10k 40.4 to 40.0 dB at tt and 35.8 to 35.0 dB at ss_cold; power-down current 0.62 to 0.67 nA at tt and 6.39 to 6.44 nA at ff_hot (more junctions); box drift in fast mode 3.69 to 4.10 ppm/C at tt (tempco bench; 3.62 to 4.02 in the model bench's transistor run), since VREF at 125 C settles 40 to 45 uV lower in both; the cause was not found: the tail's gate back on VG, the TC switch held closed, the window's copy off, the clamp at its old size, the hold switch held closed and the mode switches held, on copies, singly and all at once, each left it (a settled run at tt, 125 C, fast mode), and the pulls below alone do not move it; the model's own drift 3.78 to 4.12 ppm/C (low power) and 3.48 to 3.78 (fast) at tt, where the fitted op-amp offset at the hot end moved by up to 7 uV; and the pending settle_fast 5.78 to 5.89 us at tt, 6.40 to 6.53 us at ss_cold and 4.4 to 4.7 us at ff_hot (the tail's gate on G3 through two switches, and the pulls below). Each met row still holds. At the twelve crossings (`make crossings` on this tree against the previous table) the same cause shows: low-power settling from EN 1 to 3 us slower (32.2 us at fs, 125 C, 1.62 V, against 30.8), start-up in low-power mode up to 3.6 us slower (29.0 us at ss, 125 C, 1.62 V), supply-dip recovery and the EN re-rise in low-power mode 1 to 4 us slower, psrr_10k 0.5 to 1.1 dB lower (34.0 dB at sf, -40 C, 1.62 V, against 35.1), and the pending settle_fast up to 0.7 us slower (5.98 us at fs, -40 C, 1.98 V, against 5.28).
+Figures of met rows that the held change worsened, from the CI run of c61a010 against the datasheet of the previous tree (same rows, same corners): start-up from a supply ramp in low-power mode 18.89 to 24.73 us at tt (the curvature tail now follows VG through the P3 filter, 2.5 us; with its gate back on VG it was 18.7 us on a copy), 21.73 to 21.96 at ff_hot; settling after 1 us of EN low in low-power mode 20.17 to 21.93 us at tt and 19.76 to 25.11 us at ss_cold (the same cause), in fast mode 4.66 to 4.83 at tt; settle_lp 28.52 to 28.89 us at ss_cold; supply-dip recovery 19.8 to 20.4 us at tt, 20.8 to 21.3 at ss_cold, 19.4 to 20.1 at ff_hot; dead-zone recovery in low-power mode 18.0 to 18.6 us at tt and 13.2 to 16.4 at ss_cold; psrr_10k 40.43 to 39.99 dB at tt, 35.78 to 35.00 at ss_cold and 40.47 to 39.89 at ff_hot; power-down current 0.62 to 0.67 nA at tt and 0.14 to 0.18 nA at ss_cold (more junctions); the model's fit in fast mode at ss_cold 0.057 to 0.071 mV; mismatch sigma/mean over the 30 seeds 1.614 to 1.861 %, and the lowest start sample 0.5732 to 0.5667 V: with more devices in the bias cell each seed draws other values (the old record's lowest sample, seed 45 at 0.5701 V, is now 0.5943 V, and seed 29 is the lowest at 0.5692 V), while the spread itself is unchanged: 300 samples at tt, 27 C, low-power mode (`signoff sim signoff/roan_vref.toml mismatch --corner tt --samples 300 --at temp=27 --at mode=0 -j 8`, this tree) give 1.680 % from 0.5692 to 0.6283 V, against the record's 1.696 % from 0.5701 to 0.6275 V; box drift 2.93 to 3.03 ppm/C (low power) and 3.69 to 4.11 (fast) at tt, 3.39 to 3.85 (fast) at ss_cold, 3.95 to 4.32 (fast) at ff_hot. In fast mode VREF at 125 C settles 40 to 45 uV lower at tt in both the tempco bench and the model bench's transistor run; the cause was not found: the tail's gate back on VG, the TC switch held closed, the window's copy off, the clamp at its old size, the hold switch held closed and the mode switches held, on copies, singly and all at once, each left it (a settled run at tt, 125 C, fast mode), and the pulls below alone do not move it. The model's own drift rose by 0.1 to 0.4 ppm/C at every corner (3.78 to 4.12 in low power at tt), where the fitted op-amp offset at the hot end moved by up to 7 uV. The pending settle_fast went from 5.78 to 5.89 us at tt, 6.40 to 6.53 at ss_cold and 4.44 to 4.68 at ff_hot (the tail's gate on G3 through two switches, and the pulls below). Each met row still holds. At the twelve crossings (`make crossings` on this tree against the previous table) the same cause shows: low-power settling from EN 1 to 3 us slower (32.2 us at fs, 125 C, 1.62 V, against 30.8), start-up in low-power mode up to 3.6 us slower (29.0 us at ss, 125 C, 1.62 V), supply-dip recovery and the EN re-rise in low-power mode 1 to 4 us slower, psrr_10k 0.5 to 1.1 dB lower (34.0 dB at sf, -40 C, 1.62 V, against 35.1), and the pending settle_fast up to 0.7 us slower (5.98 us at fs, -40 C, 1.98 V, against 5.28).
 
 ## Floating nodes in low-power mode (bias, tt, scratch and model decks)
 - Failed: in low-power mode, once the start-up had let go, the fast-tail reference chain (SFRS 1.27 V, NFR 0.21 V) and the P3-filter replica leg (GR 1.33 V) had no current and no defined level, and the model bench's curvature deck needed gmin stepping at almost every point under signoff's start-up file.
