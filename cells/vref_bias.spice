@@ -15,7 +15,7 @@ xipmr MHR MLR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=
 * corners), so the output branch is held before VG moves.
 xnmd MDA MLR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ starved; L 19, the kit fails at ss for 20
 xpmd MDA MLR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ starved, as xnmd
-xcmdn VSSA MDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58    $ gate capacitor, MDA high
+xcmdn VSSA MDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58    $ gate capacitor, MDA high; with xnmd 0.17 to 0.44 us
 xcmdp VDDA MDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58    $ gate capacitor, MDA low
 xinml2 MFL MDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xipml2 MFL MDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
@@ -57,10 +57,10 @@ xp3c VREF G3 S3C VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.28 ad=9.28 ps=64.58 
 * reference leg xpfr holds its lower plate near VG's level, so VG carries no
 * slow load. P3's gates (G3) and the curvature tail's gate reach VG or the
 * filter through M and the hold switch.
-xsrf VG MFL RF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ low power: filter from VG
+xsrf VG MFL RF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ low power: filter from VG; minimum, in series with 500k
 xrf RF GF VSSA sky130_fd_pr__res_high_po w=0.69 l=1055   $ 500k, corner near 60 kHz with P3's gates
 xcf VDDA GF sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 $ 4 pF, top plate on VDDA
-xsg3 GF MFL M VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ low power: capacitor on P3's gates
+xsg3 GF MFL M VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ low power: capacitor on P3's gates; minimum, behind 500k
 xsf VG MFH M VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ fast: P3's gates on VG; its junctions sit on M, not on the held G3
 * The hold switch is the one junction on G3 but the dummy and the clamp, so G3's
 * leakage is small and goes down (NMOS junctions over the clamp's PMOS junction).
@@ -139,7 +139,7 @@ xsw2 CW MLR CW2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.
 xcw2a VDDA CW2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ gate capacitor, two of 3.7 pF: low-power window
 xcw2b VDDA CW2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xnw2 CW2 MHR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ empty in fast mode
-xnra CW MHR NRA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE rise, before MFL follows
+xnra CW MHR NRA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE rise, before MFL follows; W 2 empties CW in a few ns
 xnrb NRA MFL VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnrc CW MLR NRC VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE fall, before MFH follows
 xnrd NRC MFH VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -149,7 +149,7 @@ xpiw WACT CW VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4
 xnie WEND WACT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpie WEND WACT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * arming latch, ARM = NOR(STA, ARMB), ARMB = NOR(WEND, ARM)
-xnaa ARM STA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnaa ARM STA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum logic, as the decode
 xnab ARM ARMB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpaa NAA STA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xpab ARM ARMB NAA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
