@@ -99,7 +99,7 @@ xpft GT GT SGT VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd
 * and while the start-up runs, which uses the chain for the start boost.
 * GT is left on its diode, near 1.2 V: held at VDDA, the fast tail woke 0.3 us
 * later at a MODE rise and from EN.
-xinla LPH MFH VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ NOR: low power, start-up released
+xinla LPH MFH VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ NOR: low power, start-up released; the decode's sizes
 xinlb LPH STA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xipla LPH MFH PLH VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xiplb PLH STA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -139,7 +139,7 @@ xsw2 CW MLR CW2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.
 xcw2a VDDA CW2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ gate capacitor, two of 3.7 pF: low-power window
 xcw2b VDDA CW2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xnw2 CW2 MHR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ empty in fast mode
-xnra CW MHR NRA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE rise, before MFL follows; W 2 empties CW in a few ns
+xnra CW MHR NRA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE rise, before MFL follows; W 2 empties CW within 50 ns (probed)
 xnrb NRA MFL VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnrc CW MLR NRC VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE fall, before MFH follows
 xnrd NRC MFH VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -148,6 +148,7 @@ xniw WACT CW VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4
 xpiw WACT CW VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnie WEND WACT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpie WEND WACT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* Gates below have the decode's sizes: NMOS minimum, PMOS W 0.84 / L 0.5 for leakage.
 * arming latch, ARM = NOR(STA, ARMB), ARMB = NOR(WEND, ARM)
 xnaa ARM STA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ minimum logic, as the decode
 xnab ARM ARMB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
