@@ -1,12 +1,13 @@
-* modeoff: EN low 5 us after a MODE switch, inside any hold, then EN high again
+* modeoff: EN low 5 us into the hold of a MODE switch, then EN high again
 .include cells/roan_vref.spice
 
 vdd vdda 0 {vdd}
 * EN low from 55 to 80 us
 ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 55u {vdd} 55.002u 0 80u 0 80.002u {vdd})
 ren en_drive en 1k
-* other mode from 50 us on
-vmode mode_drive 0 pwl(0 {mode*vdd} 50u {mode*vdd} 50.002u {(1-mode)*vdd})
+* other mode from 50 us, or from 39 us when MODE falls, since the legs leave fast mode
+* 10 to 11 us after the fall; the hold starts near 50 us either way
+vmode mode_drive 0 pwl(0 {mode*vdd} {50u-11u*mode} {mode*vdd} {50.002u-11u*mode} {(1-mode)*vdd})
 rmode mode_drive mode 1k
 xdut vdda 0 en mode vref roan_vref
 cload vref 0 1p

@@ -7,11 +7,14 @@ xinel ENL EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=
 xipel ENL EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ L 0.5 for leakage: 0.4 pA at ff_hot, 145 nA at L 0.15
 xineh ENH ENL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xipeh ENH ENL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel; EN to ENH 3 ns at ss_cold
+* low-power request MLR = NOR(MODE, FPD): a MODE fall counts once the fall delay has run
 xinml MLR MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xipml MLR MODE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
+xinmp MLR FPD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xipml NML MODE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
+xipmp MLR FPD NML VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xinmr MHR MLR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xipmr MHR MLR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
-* The mode legs switch on a delayed MODE (MFL, MFH: 0.17 to 0.44 us after MODE over the
+* The mode legs switch on a delayed MLR (MFL, MFH: 0.17 to 0.44 us after MLR over the
 * corners), so the output branch is held before VG moves.
 xnmd MDA MLR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=19 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ starved; L 19, the kit fails at ss for 20
 xpmd MDA MLR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ starved, as xnmd
@@ -23,6 +26,26 @@ xinmh MFH MFL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 xipmh MFH MFL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
 xinst STA STN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ start-up running, and in power-down
 xipst STA STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26    $ as xipel
+
+* MODE FALL DELAY
+* The legs leave fast mode only once MODE has stayed low for 10 to 11 us, longer than
+* the fast window, so a hold always ends and the loop takes back G3 and TCH however
+* close the bursts come. CFD is emptied while MODE is high and charged by a bank copy
+* while it is low. While the start-up runs and in power-down it is held full, so a
+* wake in low-power mode and a MODE fall before the start-up lets go switch at once.
+xrfd VDDA SFD VSSA sky130_fd_pr__res_high_po w=0.69 l=1688   $ 800k, as xrw
+xpfd CFD VG SFD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 0.3 uA, as xpw
+xcfd VDDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=31.5 l=19 as=9.135 ad=9.135 ps=63.58 pd=63.58   $ gate capacitor 5 pF, 1.66 times xcw1; L 19, as xnmd
+xnfa CFD MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ W 2, as xnra: CFD empty 10 ns after MODE rises at tt (probed)
+xpfp NFP STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26   $ the decode's sizes
+xpfq CFD MODE NFP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* three inverters square the ramp, so MLR moves as sharply as at a MODE edge
+xnif FDA CFD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ long: small crowbar on the slow ramp
+xpif FDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnig FDB FDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ the decode's sizes
+xpig FDB FDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnih FPD FDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpih FPD FDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * DIODE MPD, SUNK BY THE SECOND STAGE
 xrd VDDA SD VSSA sky130_fd_pr__res_high_po w=0.69 l=211                      $ 100k, 0.1 V at 1 uA
@@ -126,10 +149,10 @@ xrc VDDA SC VSSA sky130_fd_pr__res_high_po w=0.69 l=1909                     $ 9
 xpc CS G3 SC VDDA sky130_fd_pr__pfet_01v8 w=3.5 l=4 as=1.015 ad=1.015 ps=7.58 pd=7.58      $ 0.12 to 0.13 I0: 108 to 162 nA over corners and temperature; 0.107 V across it at ss_cold, 1.62 V
 
 * MODE HOLD
-* From each MODE edge G3 and TCH are held for a window: 6.5 to 6.9 us into fast
-* mode, 21 to 24 us into low power over the corners. CW is reset at every edge,
-* so every edge restarts the window; a bank copy charges it and two inverters
-* square it. The hold is armed by the first window's end after the start-up
+* From each MLR edge G3 and TCH are held for a window: 6.5 to 6.9 us into fast
+* mode, 21 to 24 us into low power over the corners. CW is reset at every MLR
+* edge, so every edge restarts the window; a bank copy charges it and two
+* inverters square it. The hold is armed by the first window's end after the start-up
 * lets go, and disarmed while the start-up runs and in power-down. No current
 * flows once CW is full.
 xrw VDDA SW VSSA sky130_fd_pr__res_high_po w=0.69 l=1688   $ 800k: degenerated, so the window holds over the corners
@@ -139,9 +162,9 @@ xsw2 CW MLR CW2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.
 xcw2a VDDA CW2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ gate capacitor, two of 3.7 pF: low-power window
 xcw2b VDDA CW2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xnw2 CW2 MHR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ empty in fast mode
-xnra CW MHR NRA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE rise, before MFL follows; W 2 empties CW within 50 ns (probed)
+xnra CW MHR NRA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset as MLR falls, before MFL follows; W 2 empties CW within 50 ns (probed)
 xnrb NRA MFL VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnrc CW MLR NRC VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset at MODE fall, before MFH follows
+xnrc CW MLR NRC VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ reset as MLR rises, before MFH follows
 xnrd NRC MFH VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnrs CW STA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ held empty while starting
 xniw WACT CW VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ long: small crowbar on the slow ramp

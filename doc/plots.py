@@ -21,7 +21,7 @@ SIZE, DPI = (5, 3.2), 100
 # MODE edges of the bench that starts in low-power mode, us
 SWITCHES = {60: "MODE rises at 60 us", 120: "MODE falls at 120 us"}
 # shown around each edge, us
-BEFORE, AFTER = 2, 25
+BEFORE, AFTER = 2, 40
 
 
 def corners():

@@ -34,6 +34,7 @@ ROWS = [
     ("modepulse_glitch", "VREF step through MODE pulses of 0.3 to 15 us"),
     ("modewake_settle1", "settling from EN, MODE switched 0.5 us after it"),
     ("modeoff_ipd", "power-down current after EN falls inside a hold"),
+    ("modeburst_move", "largest VREF move through 1 ms of MODE bursts"),
     ("supplydip_recover", "settling after a dip of VDDA to 0.9 V"),
     ("deadzone_recover_fast", "recovery from the dead zone, fast"),
     ("deadzone_recover_lp", "recovery from the dead zone, low-power"),

@@ -330,3 +330,10 @@ Figures of met rows that the held change worsened, from the CI run of c61a010 ag
 - Fix: pulls of minimum size, each on a leg that is already off, so no current flows: SFRS and NFR to ground, GR and NGR to VDDA, and the fast tail's drain TF to VDDA (it floated to 1.97 V once the chain was held), all released in fast mode and while the start-up runs. GT stays on its diode, near 1.2 V: held at VDDA, the fast tail woke 0.3 us later (MODE glitch at tt 80 to 156 mV before the hold, fast settling from EN 5.78 to 6.13 us).
 - Not mended: under signoff's start-up file (`ngbehavior=hsa`) the curvature deck now needs no gmin stepping but still takes 191 to 222 s at tt against 23 s with the model bench's own file, since HSPICE compatibility multiplies Newton's iterations about tenfold; the deck keeps the bench's own file for CI time, with its currents within 15 pA of the other. The offset decks still need it in fast mode, where 240 gmin steppings took 41 s against 1.8 s.
 - Worse: the MODE glitch before the hold rose from 79.7 to 84.8 mV at tt and settle_fast from 5.78 to 5.84 us (tt), and the low-power box drift at tt from 2.92 to 3.09 ppm/C.
+
+## MODE bursts closer than the hold window (bias, tt, ss_cold, ff_hot, modeburst)
+- Failed: from a settled low-power wake, 1 ms of MODE bursts (4 us fast, 4 us low-power, from 60 us) moved VREF by 18.05 mV at ff_hot, 2.28 mV at tt and 2.15 mV at ss_cold against the project's 1 mV (row modeburst_move, `signoff sim signoff/roan_vref.toml modeburst --corner C` on the tree of ed5cc1c). At ff_hot VREF rose about 18 mV per ms and was still rising at the end of the train (0.6193 V, outside the project's 0.588 to 0.612 V window).
+- Cause: every MODE edge emptied CW and restarted the window, so edges closer than 6.5 to 6.9 us into fast mode or 21 to 24 us into low power kept G3 and TCH held for as long as the bursts lasted. At 125 C junction leakage pulls the held G3 down, so P3's current and VREF rise. No MODE bench ran a train of bursts, and at 125 C the leakage needs about 55 us to move VREF by 1 mV.
+- Fix: a MODE fall delay ahead of the decode. The legs leave fast mode only once MODE has stayed low for 9.9, 10.8 and 11.0 us (ss_cold, tt, ff_hot; a bank copy of about 0.3 uA charging a 5 pF gate capacitor, as the window's own), while a rise switches them at once, as before. The window still restarts at every switch of the legs, but a fall now comes at least one fall delay after the rise before it, so every fast window (6.5 to 6.9 us) ends with 3.4 us or more to spare, and a hold lasts at most one low-power window and one fast window before the loop takes G3 and TCH back. Through the bursts the legs stay in fast mode after the first rise, so VREF moves only at the first window's end and at the entry into low power after the last burst.
+- Failed on the way: the fall delay's capacitor at L 24 has no model bin (the kit's PMOS stops at L 20); L 19, as the delay inverter. The first cut held the delay capacitor full while the start-up ran whatever MODE was, so in fast mode it would have been emptied at the start-up's release, kicking VG through the bank copy's gate during the wake as CW's reset does; changed, before the wake was run, to a pull-up that acts only with MODE low, and a reset by MODE alone. A first cut with one inverter between the ramp and the NOR gave that input a 1 us edge; the ramp is squared by three inverters, as the window's by two.
+- Integration error: a hold that starts at a MODE fall now starts on a ramp inside the circuit, which gives ngspice no source breakpoint, and the trapezoidal rule rings at the hold switch as it opens. At ff_hot the burst row reads 0.86 mV under signoff's settings, 0.74 mV with reltol 1e-4 and a 5 ns step, and a probe of modestep (low-power base, ff_hot) reads 0.86 mV with the trapezoidal rule and 0.70 mV with the gear method, against 0.68 mV with both on the cells before the fall delay (scratch copies of the signoff decks). The signoff figures are therefore up to about 0.2 mV pessimistic at the hold's edges.
