@@ -42,6 +42,9 @@ xpfq CFD MODE NFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.5
 * three inverters square the ramp, so MLR moves as sharply as at a MODE edge
 xnif FDA CFD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ long: small crowbar on the slow ramp
 xpif FDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Keeper: once past the threshold CFD is held full without the bank copy, so it does not
+* float while the bank is off with EN high (a DC sweep with VG at VDDA flipped the legs).
+xpkf CFD FDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ weak: xnfa empties CFD against it
 xnig FDB FDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42    $ the decode's sizes
 xpig FDB FDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xnih FPD FDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
