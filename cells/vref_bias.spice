@@ -31,11 +31,12 @@ xipst STA STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=
 * The legs leave fast mode only once MODE has stayed low for 10 to 11 us, longer than
 * the fast window, so a hold always ends and the loop takes back G3 and TCH however
 * close the bursts come. CFD is emptied while MODE is high and charged by a bank copy
-* while it is low. While the start-up runs and in power-down it is held full, so a
-* wake in low-power mode and a MODE fall before the start-up lets go switch at once.
+* while it is low. While the start-up runs and in power-down it is held full with MODE
+* low, so a wake in low-power mode and a MODE fall before the start-up lets go switch
+* at once.
 xrfd VDDA SFD VSSA sky130_fd_pr__res_high_po w=0.69 l=1688   $ 800k, as xrw
 xpfd CFD VG SFD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 0.3 uA, as xpw
-xcfd VDDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=31.5 l=19 as=9.135 ad=9.135 ps=63.58 pd=63.58   $ gate capacitor 5 pF, 1.66 times xcw1; L 19, as xnmd
+xcfd VDDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=31.5 l=19 as=9.135 ad=9.135 ps=63.58 pd=63.58   $ gate capacitor 5 pF, 1.66 times xcw1: the delay outlasts the fast window; L 19, as xnmd
 xnfa CFD MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ W 2, as xnra: CFD empty 10 ns after MODE rises at tt (probed)
 xpfp NFP STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ W 8: full soon after a MODE fall while starting
 xpfq CFD MODE NFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -155,9 +156,9 @@ xpc CS G3 SC VDDA sky130_fd_pr__pfet_01v8 w=3.5 l=4 as=1.015 ad=1.015 ps=7.58 pd
 * From each MLR edge G3 and TCH are held for a window: 6.5 to 6.9 us into fast
 * mode, 21 to 24 us into low power over the corners. CW is reset at every MLR
 * edge, so every edge restarts the window; a bank copy charges it and two
-* inverters square it. The hold is armed by the first window's end after the start-up
-* lets go, and disarmed while the start-up runs and in power-down. No current
-* flows once CW is full.
+* inverters square it. The hold is armed by the first window's end after the
+* start-up lets go, and disarmed while the start-up runs and in power-down. No
+* current flows once CW is full.
 xrw VDDA SW VSSA sky130_fd_pr__res_high_po w=0.69 l=1688   $ 800k: degenerated, so the window holds over the corners
 xpw CW VG SW VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 0.3 uA; minimum, CW's reset kicks VG through its gate
 xcw1 VDDA CW VDDA VDDA sky130_fd_pr__pfet_01v8 w=19 l=19 as=5.51 ad=5.51 ps=38.58 pd=38.58   $ gate capacitor 3 pF: fast window

@@ -226,10 +226,15 @@ One reviewer, given the specification, the whole plan with its revision for the 
    * - 31
      - A hold that ends a fixed time after MODE against a delayed copy of MODE ends at a MODE edge when a low-power gap or a fast burst is shorter than the window (fast mode at tt, MODE low for 10 us between bursts), the instant the op-amp switches its legs, so P3 sees VG's swing again.
      - high
-     - The window is a capacitor CW that every MODE edge empties (two NMOS paths, each on while MODE and its delayed copy differ), charged by a degenerated bank copy and squared by two inverters: the hold ends a full window after the last edge, 6.5 to 6.9 us into fast mode and 21 to 24 us into low power over the corners. The mode legs switch on the delayed MODE, 0.17 to 0.44 us after the hold has closed.
-     - modepulse (MODE pulses of 0.3, 1, 3 and 15 us to the other mode and a 10 us gap between two pulses, in both base modes) with the project's rows modepulse_glitch, modepulse_low, modepulse_high, modepulse_vref and modepulse_settle_lp / _fast: 0.46 to 0.92 mV at the three corners; modestep 0.43 to 0.91 mV.
+     - The window is a capacitor CW that every switch of the legs empties (two NMOS paths, each on while the decoded MODE and its delayed copy differ), charged by a degenerated bank copy and squared by two inverters: the hold ends a full window after the last edge, 6.5 to 6.9 us into fast mode and 21 to 24 us into low power over the corners. The mode legs switch on the delayed copy, 0.17 to 0.44 us after the hold has closed.
+     - modepulse (MODE pulses of 0.3, 1, 3 and 15 us to the other mode and a 10 us gap between two pulses, in both base modes) with the project's rows modepulse_glitch, modepulse_low, modepulse_high, modepulse_vref and modepulse_settle_lp / _fast: 0.43 to 0.97 mV at the three corners; modestep 0.42 to 0.86 mV.
    * - 32
      - A MODE edge during the wake freezes G3 at the start's level for the whole window (VREF 1.09 V at ff_hot, fast mode, MODE falling 1.5 us after EN); EN falling inside a hold leaves G3 unclamped once a bank-copy delay stops, and P3 drives about 3 uA into the VREF pull-down.
      - medium
-     - A latch arms the hold only at the end of the first window after the start-up lets go (the window is held empty while the start-up runs and in power-down, and every MODE edge restarts it), so the wake settles with G3 on VG or the filter; EN low (through the start-up's state) disarms it at once, and a PMOS clamp pulls G3 to VDDA with VG, so P3 is off.
-     - modewake (MODE switched 0.5, 1.5 and 3 us after EN rises, both ways) with modewake_settle1 to 3 (5.2 to 26.8 us against 40) and modewake_vref1 to 3; modeoff (EN falling 5 us after MODE, inside the hold) with modeoff_ipd (3.3 to 9.6 nA at 27 C against 20 nA), modeoff_reenable and modeoff_vref; power-up with MODE high is the startup bench in fast mode.
+     - A latch arms the hold only at the end of the first window after the start-up lets go (the window is held empty while the start-up runs and in power-down, and every switch of the legs restarts it), so the wake settles with G3 on VG or the filter; EN low (through the start-up's state) disarms it at once, and a PMOS clamp pulls G3 to VDDA with VG, so P3 is off.
+     - modewake (MODE switched 0.5, 1.5 and 3 us after EN rises, both ways) with modewake_settle1 to 3 (5.0 to 26.9 us against 40) and modewake_vref1 to 3; modeoff (EN falling 5 us into the hold) with modeoff_ipd (3.3 to 9.5 nA at 27 C against 20 nA), modeoff_reenable and modeoff_vref; power-up with MODE high is the startup bench in fast mode.
+   * - 33
+     - Bursts 4 us apart keep restarting the window, so held G3 leaks and VREF rises 18 mV in 1 ms at ff_hot.
+     - high
+     - MODE falls act after 10 to 11 us, past the fast window.
+     - modeburst_move, 0.45 to 0.86 mV

@@ -7,7 +7,7 @@ ROAN-VREF is a 0.6 V curvature-compensated bandgap reference hard macro on SKY13
 | VDDA | supply | 1.62 to 1.98 V |
 | VSSA | ground | substrate and pnp collectors |
 | EN | input | 1 runs the reference, 0 is power-down (VG at VDDA, X and DA clamped, VREF pulled to VSSA) |
-| MODE | input | 1 fast, 0 low-power, may change while EN is 1 |
+| MODE | input | 1 fast, 0 low-power once it has been low for 10 to 11 us; may change while EN is 1 |
 | VREF | output | 0.6 V at about 190 kOhm of source impedance, for gates and a 1 pF load |
 
 ## Design
@@ -34,7 +34,7 @@ I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of th
 
 The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank (VREF at the release 0.38 V at ss_cold to 1.09 V at ff_hot). While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low puts it back to start. Beside it a floor guards the dead zone, where R2 carries all of the core current and the op-amp sees no error: a copy of the bank at a quarter of I0 feeds a small copy of node A (one pnp behind a resistor of R1's kind, over a resistor of R2's kind), and while that copy lies under node A (bank under 0.79 to 0.82 of I0 at -40 C, 0.72 to 0.74 at 27 C, 0.61 to 0.62 at 125 C) a bounded current of about 0.1 uA flows into X, so the second stage pulls VG down as it would on an error. The floor only ever pushes the bank up, holds it from the zero-current state as well, and so brings the reference back after a supply dip with EN tied to VDDA or a slide into the dead zone.
 
-MODE adds, by drain switches, a 4.4 uA fast tail that copies its own reference diode at its own 0.05 V of degeneration (the 0.4 uA low-power tail then leaves the pair's source, for headroom), three fast load legs a side with fifteen fast second-stage legs at the load's density, and a 10 uA fast MPD leg, so X stays within 4 mV of DA and VREF moves by under 0.3 mV with MODE once settled. The fast loop crosses over at 387 to 617 kHz with 56 to 63 degrees; the divider MIMs (1.4 pF) across the upper tap segments set the fast margin at ss_cold, and nothing else loads node A. In low-power mode a 1.32 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 46 to 50 kHz crossover; in fast mode the filter capacitor leaves the P3 gates, and a replica leg holds its lower plate near VG, so nothing slow hangs on VG. The legs switch on a MODE delayed by 0.17 to 0.44 us, and the output branch is held through the change: P3's gates (with the curvature tail's gate) and the curvature pair's gate are cut off from VG, the filter and the TC tap for a window from each MODE edge, 6.5 to 6.9 us into fast mode and 21 to 24 us into low power, while VG settles in the new mode. Every MODE edge restarts the window, so a pulse or a gap shorter than it never ends a hold as the legs switch. The hold is armed only at the end of the first window after the start-up lets go, and EN low disarms it and pulls P3's gates to VDDA. VREF moves by under 1 mV through a MODE change at the three corners; what it steps to when the window ends is the difference between the modes' settled values, under 0.3 mV on nominal devices.
+MODE adds, by drain switches, a 4.4 uA fast tail that copies its own reference diode at its own 0.05 V of degeneration (the 0.4 uA low-power tail then leaves the pair's source, for headroom), three fast load legs a side with fifteen fast second-stage legs at the load's density, and a 10 uA fast MPD leg, so X stays within 4 mV of DA and VREF moves by under 0.3 mV with MODE once settled. The fast loop crosses over at 387 to 617 kHz with 56 to 63 degrees; the divider MIMs (1.4 pF) across the upper tap segments set the fast margin at ss_cold, and nothing else loads node A. In low-power mode a 1.32 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 46 to 50 kHz crossover; in fast mode the filter capacitor leaves the P3 gates, and a replica leg holds its lower plate near VG, so nothing slow hangs on VG. A MODE rise switches the legs at once. A MODE fall switches them only once MODE has stayed low for 10 to 11 us (a bank copy charging a gate capacitor), so a low-power gap shorter than that is spent in fast mode. The legs switch 0.17 to 0.44 us after this decoded MODE, and the output branch is held through the change: P3's gates (with the curvature tail's gate) and the curvature pair's gate are cut off from VG, the filter and the TC tap for a window from each switch, 6.5 to 6.9 us into fast mode and 21 to 24 us into low power, while VG settles in the new mode. A switch inside a window restarts it, so a hold never ends as the legs switch. Because a fall comes at least 9.9 us after the rise before it, every fast window ends 3.4 us or more before the legs can switch again, and a hold lasts at most one low-power window and one fast window before the loop takes P3's gates and the curvature pair's gate back, however close the MODE bursts come. The hold is armed only at the end of the first window after the start-up lets go, and EN low disarms it and pulls P3's gates to VDDA. VREF moves by 0.42 to 0.86 mV through a MODE change at the three corners, and by 0.45 to 0.86 mV through 1 ms of MODE bursts 4 us fast and 4 us low-power (row modeburst_move, 1 mV); what it steps to when a window ends is the difference between the modes' settled values, under 0.3 mV on nominal devices.
 
 The core is drawn by `layout/vref_core.py` (klayout.db), which reads every size from `cells/vref_core.spice`: a 5 by 5 array of the kit's pnp with Q1 at the centre, the eight Q2 units around it and sixteen dummies on the ring; the input pair as 48 fingers in ABBA order with two dummy fingers at each end in its own well; R1, R2A, R2B and R4 as 148 interleaved strips with a dummy strip at each end; the two divider MIMs. Each resistor is drawn as strips in series, and the schematic lists the same strips (written by `cells/core_strips.py`), because every strip carries its own head resistance. `make layout` writes `build/gds/vref_core.gds`; no GDS is committed. The layout passes the kit's KLayout deck and Magic's DRC with no error and matches its schematic in netgen, and every bench simulates its extracted netlist (Magic, capacitance), while the other four blocks stay schematic with estimated wire loads.
 
@@ -46,39 +46,40 @@ A Python model (`model/roan_vref_model.py`) gives VREF against temperature, supp
 
 ## Results
 
-All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree at commit c61a010, the tree before the documents were written from it (29 min 10 s of wall time on 8 cores for the whole CI script, 11 min 53 s of it for the planted faults). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table, the datasheet's tables and the plots are made by `make doc` (`doc/results.py`, `doc/datasheet.py` and `doc/plots.py`) from that run's spec folder. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at each corner with its margin, the model's parameters, the noise estimate and the area.
+All figures are untrimmed, from the run `signoff run signoff/roan_vref.toml` that `.ci/run` made in a fresh clone of this tree at commit 085b02c, the tree before the documents were written from it (33 min 58 s of wall time on 8 cores for the whole CI script, 13 min 35 s of it for the planted faults). Every bench simulates the extracted vref_core with the other four blocks as schematics with estimated wire loads; the source column says so. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C). The table, the datasheet's tables and the plots are made by `make doc` (`doc/results.py`, `doc/datasheet.py` and `doc/plots.py`) from that run's spec folder. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at each corner with its margin, the model's parameters, the noise estimate and the area.
 
 <!-- results: made by doc/results.py -->
 | figure | limit | tt low-power | tt fast | worst over corners | source | status |
 |---|---|---|---|---|---|---|
 | settled VREF | >= 0.594 and <= 0.606 V | 0.6015 | 0.6016 | 0.6016 | extracted core | met |
-| box-method TC | <= 20 ppm/C | 3.029 | 4.108 | 4.108 | extracted core | met |
-| box-method TC, every corner | <= 40 ppm/C | 3.029 | 4.108 | 4.317 | extracted core | met |
-| box-method TC, stretch | <= 12 ppm/C | 3.029 | 4.108 | 4.108 | extracted core | stretch, met |
-| mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | - | - | 0.01861 | extracted core | met |
+| box-method TC | <= 20 ppm/C | 3.074 | 4.107 | 4.107 | extracted core | met |
+| box-method TC, every corner | <= 40 ppm/C | 3.074 | 4.107 | 4.316 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 3.074 | 4.107 | 4.107 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds | <= 0.02 sigma/mean | - | - | 0.01401 | extracted core | met |
 | settling from EN, fast | <= 4 us | - | 5.894 | 6.527 | extracted core | open |
-| settling from EN, low-power | <= 40 us | 24.16 | - | 28.89 | extracted core | met |
+| settling from EN, low-power | <= 40 us | 24.17 | - | 28.87 | extracted core | met |
 | start-up from a supply ramp | <= 40 us | 24.73 | 5.278 | 28.51 | extracted core | met |
-| loop phase margin | >= 50 deg | 55.54 | 63.23 | 52.65 | extracted core | met |
+| loop phase margin | >= 50 deg | 55.53 | 63.23 | 52.65 | extracted core | met |
 | supply rejection at 10 kHz | >= 30 dB | 39.99 | - | 35 | extracted core | met |
-| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.52 | 16.62 | 14.26 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.52 | 16.61 | 14.26 | extracted core | met |
 | supply current, low-power | <= 8 uA | 7.689 | - | 7.689 | extracted core | met |
-| supply current, fast | <= 40 uA | - | 27.24 | 27.24 | extracted core | met |
-| power-down current, stretch | <= 20 nA | 0.6703 | - | 6.443 | extracted core | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 0.7124 | 0.7034 | 0.906 | extracted core | met |
-| lowest VREF through MODE switches | >= 0.588 V | 0.601 | 0.601 | 0.6005 | extracted core | met |
-| highest VREF through MODE switches | <= 0.612 V | 0.6023 | 0.6023 | 0.6029 | extracted core | met |
+| supply current, fast | <= 40 uA | - | 27.5 | 27.5 | extracted core | met |
+| power-down current, stretch | <= 20 nA | 0.6817 | - | 6.463 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 0.6913 | 0.7259 | 0.8605 | extracted core | met |
+| lowest VREF through MODE switches | >= 0.588 V | 0.6009 | 0.6009 | 0.6003 | extracted core | met |
+| highest VREF through MODE switches | <= 0.612 V | 0.6022 | 0.6022 | 0.6029 | extracted core | met |
 | settling after MODE rises | <= 4 us | 0 | 0 | 0 | extracted core | met |
 | settling after MODE falls | <= 40 us | 0 | 0 | 0 | extracted core | met |
-| settling after 1 us of EN low | <= 40 us | 21.93 | 4.826 | 27.33 | extracted core | met |
-| VREF step through MODE pulses of 0.3 to 15 us | <= 6 mV | 0.9195 | 0.6836 | 0.9195 | extracted core | met |
-| settling from EN, MODE switched 0.5 us after it | <= 40 us | 5.96 | 22.61 | 26.81 | extracted core | met |
-| power-down current after EN falls inside a hold | <= 20 nA | 3.983 | 3.712 | 9.596 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 21.94 | 4.828 | 27.34 | extracted core | met |
+| VREF step through MODE pulses of 0.3 to 15 us | <= 6 mV | 0.7031 | 0.7577 | 0.965 | extracted core | met |
+| settling from EN, MODE switched 0.5 us after it | <= 40 us | 5.964 | 22.59 | 26.9 | extracted core | met |
+| power-down current after EN falls inside a hold | <= 20 nA | 3.969 | 3.651 | 9.544 | extracted core | met |
+| largest VREF move through 1 ms of MODE bursts | <= 1 mV | 0.6922 | - | 0.8618 | extracted core | met |
 | settling after a dip of VDDA to 0.9 V | <= 40 us | 20.44 | 4.745 | 21.32 | extracted core | met |
 | recovery from the dead zone, fast | <= 4 us | - | 4.749 | 6.231 | extracted core | open |
 | recovery from the dead zone, low-power | <= 40 us | 18.55 | - | 23.99 | extracted core | met |
-| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | - | - | 0.5667 | extracted core | met |
-| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07295 | -0.6767 | -3.802 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | - | - | 0.566 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07243 | -0.6767 | -3.802 | extracted core | met |
 | op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4938 | 0.1335 | extracted core | met |
 | model against transistors | <= 1 mV | 0.4517 | 0.03181 | 0.4568 | model and extracted core | met |
 | box-method drift of the model | <= 20 ppm/C | 4.117 | 3.782 | 4.897 | model | met |

@@ -11,7 +11,7 @@ Every figure in this sheet is untrimmed: no device, resistor or current is adjus
 | VDDA | supply | 1.62 to 1.98 V |
 | VSSA | ground | substrate and the pnp collectors |
 | EN | input, CMOS | 1 runs the reference; 0 is power-down: the bank's gate VG is pulled to VDDA, the op-amp's X and DA are clamped, VREF is pulled to VSSA |
-| MODE | input, CMOS | 1 fast, 0 low-power; may change while EN is 1 |
+| MODE | input, CMOS | 1 fast, 0 low-power once it has been low for 10 to 11 us; may change while EN is 1 |
 | VREF | output | 0.6 V from about 190 kOhm (R4), for gates and a 1 pF load |
 
 ## Operating conditions
@@ -32,54 +32,56 @@ Every figure in this sheet is untrimmed: no device, resistor or current is adjus
 | 1 | 0 | low-power | see idd_lp below (8 uA limit) | see settle_lp (40 us limit) | op-amp tail 0.4 uA, 1.2 MOhm nulling resistor, filter on the P3 gates |
 | 1 | 1 | fast | see idd_fast below (40 uA limit) | see settle_fast (4 us limit, open) | tail 4.4 uA from its own reference diode, with fast load, second-stage and MPD legs |
 
-A MODE change while EN is high does not restart the reference: the start-up latch stays released. The mode legs switch on a MODE delayed by 0.17 to 0.44 us, and for a window from each MODE edge (6.5 to 6.9 us into fast mode, 21 to 24 us into low power over the corners) P3's gates, the curvature tail's gate and the curvature pair's gate are held, so VREF moves by under 1 mV through the change (rows modestep_glitch, modestep_low, modestep_high) and stays inside the 0.2 % band after it (mode_rise_settle, mode_fall_settle). Every MODE edge restarts the window, so pulses and gaps shorter than it are held through as well (modepulse rows). The hold is armed only at the end of the first window after the start-up lets go: a MODE edge during a wake leaves the wake to settle in the new mode (modewake rows). EN low disarms it and pulls P3's gates to VDDA, so power-down after a MODE change draws no more than power-down alone (modeoff rows). When the window ends VREF moves to the new mode's settled value; on nominal devices the modes differ by under 0.3 mV. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
+A MODE change while EN is high does not restart the reference: the start-up latch stays released. A MODE rise takes effect at once. A MODE fall takes effect only once MODE has stayed low for 10 to 11 us over the corners (9.9 us at ss_cold, 11.0 us at ff_hot), so a low-power gap shorter than that keeps the fast legs, and the fast supply current, through it. The mode legs switch 0.17 to 0.44 us after the change takes effect, and for a window from each switch (6.5 to 6.9 us into fast mode, 21 to 24 us into low power over the corners) P3's gates, the curvature tail's gate and the curvature pair's gate are held, so VREF moves by under 0.9 mV through the change (rows modestep_glitch, modestep_low, modestep_high) and stays inside the 0.2 % band after it (mode_rise_settle, mode_fall_settle). A switch inside a window restarts it, so pulses and gaps shorter than the window are held through, and a pulse into low power shorter than the fall delay leaves VREF where it was (modepulse rows). Because a fall takes effect at least 9.9 us after the rise before it, every fast window ends 3.4 us or more before the legs can switch again, and a hold lasts at most one low-power window and one fast window, so MODE bursts of any spacing leave VREF regulated. Through 1 ms of bursts, 4 us fast and 4 us low-power, the legs stay in fast mode from the first rise until the fall delay after the last fall, and VREF moves by at most 0.69, 0.45 and 0.86 mV at tt, ss_cold and ff_hot (modeburst_move, 1 mV, and modeburst_vref). The hold is armed only at the end of the first window after the start-up lets go, and while the start-up runs a MODE fall takes effect at once: a MODE edge while it runs leaves the wake to settle in the new mode, and a fall after it has let go is delayed as at any other time, so the wake settles in fast mode first (modewake rows). EN low disarms the hold and pulls P3's gates to VDDA, so power-down inside a hold draws no more than power-down alone (modeoff rows). When a window ends VREF moves to the new mode's settled value; on nominal devices the modes differ by under 0.3 mV. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
 
 ## Results at each corner
 
-The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit c61a010 (the tree before this sheet's tables were written from it; 29 min 10 s for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
+The figures below come from one run, `signoff run signoff/roan_vref.toml`, that `.ci/run` made in a fresh clone of this tree at commit 085b02c (the tree before this sheet's tables were written from it; 33 min 58 s for the whole CI script on 8 cores), and are written into this sheet by `doc/datasheet.py` from that run's `spec/values.csv` and the model bench's own output. The corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 125 C); the temperature sweeps, the model and the mismatch start samples reach -40 and 125 C at every corner. Source "extracted core" means the transistor benches with vref_core extracted from its layout (Magic, capacitance) and the other four blocks as schematics with estimated wire loads. A dash is a case the row does not hold (a mode or corner it does not name). The worst margin is the distance inside the limit over every case, in the row's unit; a negative margin is a miss. "Open" rows are listed in `signoff/pending` with their reasons; stretch rows gate nothing.
 
 <!-- results: made by doc/datasheet.py -->
 | figure | limit | tt low-power | tt fast | ss_cold low-power | ss_cold fast | ff_hot low-power | ff_hot fast | worst margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | settled VREF, tt | >= 0.594 and <= 0.606 V | 0.6015 | 0.6016 | - | - | - | - | 0.00442 | extracted core | met |
 | settled VREF | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.6009 | 0.00943 | extracted core | met |
-| box-method TC at 1.8 V | <= 40 ppm/C | 3.029 | 4.108 | 3.141 | 3.854 | 3.94 | 4.317 | 35.7 | extracted core | met |
-| box-method TC at 1.8 V, tt | <= 20 ppm/C | 3.029 | 4.108 | - | - | - | - | 15.9 | extracted core | met |
-| box-method TC, stretch | <= 12 ppm/C | 3.029 | 4.108 | - | - | - | - | 7.89 | extracted core | stretch, met |
-| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01861 | - | - | - | - | - | 0.00139 | extracted core | met |
+| box-method TC at 1.8 V | <= 40 ppm/C | 3.074 | 4.107 | 3.066 | 3.854 | 3.98 | 4.316 | 35.7 | extracted core | met |
+| box-method TC at 1.8 V, tt | <= 20 ppm/C | 3.074 | 4.107 | - | - | - | - | 15.9 | extracted core | met |
+| box-method TC, stretch | <= 12 ppm/C | 3.074 | 4.107 | - | - | - | - | 7.89 | extracted core | stretch, met |
+| mismatch sigma/mean, 30 seeds, 27 C | <= 0.02 sigma/mean | 0.01401 | - | - | - | - | - | 0.00599 | extracted core | met |
 | settling from EN, fast | <= 4 us | - | 5.894 | - | 6.527 | - | 4.676 | -2.53 | extracted core | open |
-| settling from EN, low-power | <= 40 us | 24.16 | - | 28.89 | - | 26.65 | - | 11.1 | extracted core | met |
-| start-up from a supply ramp | <= 40 us | 24.73 | 5.278 | 28.51 | 7.581 | 21.96 | 3.304 | 11.5 | extracted core | met |
-| loop phase margin | >= 50 deg | 55.54 | 63.23 | 58.76 | 56.28 | 52.65 | 56.78 | 2.65 | extracted core | met |
+| settling from EN, low-power | <= 40 us | 24.17 | - | 28.87 | - | 26.65 | - | 11.1 | extracted core | met |
+| start-up from a supply ramp | <= 40 us | 24.73 | 5.278 | 28.51 | 7.582 | 21.96 | 3.304 | 11.5 | extracted core | met |
+| loop phase margin | >= 50 deg | 55.53 | 63.23 | 58.75 | 56.28 | 52.65 | 56.78 | 2.65 | extracted core | met |
 | supply rejection at 10 kHz | >= 30 dB | 39.99 | - | 35 | - | 39.89 | - | 5 | extracted core | met |
-| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.52 | 16.62 | 14.26 | 15.52 | 15.73 | 14.95 | 8.26 | extracted core | met |
+| supply rejection, 10 Hz to 10 MHz | >= 6 dB | 16.52 | 16.61 | 14.26 | 15.52 | 15.73 | 14.95 | 8.26 | extracted core | met |
 | supply current, low-power | <= 8 uA | 7.689 | - | - | - | - | - | 0.311 | extracted core | met |
-| supply current, fast | <= 40 uA | - | 27.24 | - | - | - | - | 12.8 | extracted core | met |
-| power-down current at 27 C, stretch | <= 20 nA | 0.6703 | - | 0.1783 | - | 6.443 | - | 13.6 | extracted core | stretch, met |
-| VREF step at a MODE switch | <= 6 mV | 0.7124 | 0.7034 | 0.4652 | 0.4266 | 0.6793 | 0.906 | 5.09 | extracted core | met |
-| lowest VREF through MODE switches | >= 0.588 V | 0.601 | 0.601 | 0.6021 | 0.6021 | 0.6005 | 0.6005 | 0.0125 | extracted core | met |
-| highest VREF through MODE switches | <= 0.612 V | 0.6023 | 0.6023 | 0.6029 | 0.6029 | 0.6018 | 0.6018 | 0.00908 | extracted core | met |
+| supply current, fast | <= 40 uA | - | 27.5 | - | - | - | - | 12.5 | extracted core | met |
+| power-down current at 27 C, stretch | <= 20 nA | 0.6817 | - | 0.187 | - | 6.463 | - | 13.5 | extracted core | stretch, met |
+| VREF step at a MODE switch | <= 6 mV | 0.6913 | 0.7259 | 0.4516 | 0.4249 | 0.8605 | 0.8306 | 5.14 | extracted core | met |
+| lowest VREF through MODE switches | >= 0.588 V | 0.6009 | 0.6009 | 0.6021 | 0.6021 | 0.6003 | 0.6003 | 0.0123 | extracted core | met |
+| highest VREF through MODE switches | <= 0.612 V | 0.6022 | 0.6022 | 0.6029 | 0.6029 | 0.6017 | 0.6017 | 0.00908 | extracted core | met |
 | settling after MODE rises | <= 4 us | 0 | 0 | 0 | 0 | 0 | 0 | 4 | extracted core | met |
 | settling after MODE falls | <= 40 us | 0 | 0 | 0 | 0 | 0 | 0 | 40 | extracted core | met |
-| settling after 1 us of EN low | <= 40 us | 21.93 | 4.826 | 25.11 | 4.967 | 27.33 | 5.212 | 12.7 | extracted core | met |
-| VREF step through MODE pulses of 0.3 to 15 us | <= 6 mV | 0.9195 | 0.6836 | 0.8996 | 0.4645 | 0.6852 | 0.8034 | 5.08 | extracted core | met |
-| lowest VREF through MODE pulses | >= 0.588 V | 0.6006 | 0.6011 | 0.6017 | 0.602 | 0.6005 | 0.6004 | 0.0124 | extracted core | met |
-| highest VREF through MODE pulses | <= 0.612 V | 0.6022 | 0.6023 | 0.6029 | 0.603 | 0.6018 | 0.6017 | 0.00904 | extracted core | met |
+| settling after 1 us of EN low | <= 40 us | 21.94 | 4.828 | 25.11 | 4.967 | 27.34 | 5.137 | 12.7 | extracted core | met |
+| VREF step through MODE pulses of 0.3 to 15 us | <= 6 mV | 0.7031 | 0.7577 | 0.6136 | 0.4334 | 0.8894 | 0.965 | 5.03 | extracted core | met |
+| lowest VREF through MODE pulses | >= 0.588 V | 0.6009 | 0.6009 | 0.602 | 0.6021 | 0.6003 | 0.6003 | 0.0123 | extracted core | met |
+| highest VREF through MODE pulses | <= 0.612 V | 0.6023 | 0.6023 | 0.6029 | 0.6029 | 0.6017 | 0.6019 | 0.00906 | extracted core | met |
 | settling after the last pulse, into low power | <= 40 us | 0 | - | 0 | - | 0 | - | 40 | extracted core | met |
 | settling after the last pulse, into fast mode | <= 4 us | - | 0 | - | 0 | - | 0 | 4 | extracted core | met |
-| settling from EN, MODE switched 0.5 us after it | <= 40 us | 5.96 | 22.61 | 7.055 | 26.81 | 5.208 | 22.49 | 13.2 | extracted core | met |
-| settling from EN, MODE switched 1.5 us after it | <= 40 us | 6.408 | 21.12 | 7.984 | 24.08 | 6.435 | 21.36 | 15.9 | extracted core | met |
-| settling from EN, MODE switched 3 us after it | <= 40 us | 7.818 | 22.96 | 9.252 | 23.61 | 7.749 | 23.07 | 16.4 | extracted core | met |
-| power-down current after EN falls inside a hold, 27 C | <= 20 nA | 3.983 | 3.712 | 3.6 | 3.33 | 9.596 | 9.358 | 10.4 | extracted core | met |
-| settling after EN low inside a hold | <= 40 us | 5.417 | 24.07 | 6.964 | 27.74 | 5.135 | 25.63 | 12.3 | extracted core | met |
-| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.44 | 4.745 | 21.32 | 5.589 | 20.11 | 9.46 | 18.7 | extracted core | met |
+| settling from EN, MODE switched 0.5 us after it | <= 40 us | 5.964 | 22.59 | 7.058 | 26.9 | 5.223 | 22.44 | 13.1 | extracted core | met |
+| settling from EN, MODE switched 1.5 us after it | <= 40 us | 6.407 | 21.26 | 7.987 | 24.01 | 6.346 | 4.998 | 16 | extracted core | met |
+| settling from EN, MODE switched 3 us after it | <= 40 us | 7.825 | 5.313 | 9.255 | 23.64 | 7.701 | 5.085 | 16.4 | extracted core | met |
+| power-down current after EN falls inside a hold, 27 C | <= 20 nA | 3.969 | 3.651 | 3.596 | 3.304 | 9.544 | 9.221 | 10.5 | extracted core | met |
+| settling after EN low inside a hold | <= 40 us | 5.417 | 24.06 | 6.961 | 27.72 | 5.135 | 25.63 | 12.3 | extracted core | met |
+| largest VREF move through 1 ms of 4 us MODE bursts | <= 1 mV | 0.6922 | - | 0.4518 | - | 0.8618 | - | 0.138 | extracted core | met |
+| settling after a dip of VDDA to 0.9 V | <= 40 us | 20.44 | 4.745 | 21.32 | 5.589 | 20.11 | 9.444 | 18.7 | extracted core | met |
 | bank held in the dead zone, share of its settled current | <= 0.3 share | 0.1889 | 0.189 | 0.204 | 0.204 | 0.1767 | 0.1774 | 0.096 | extracted core | met |
 | recovery from the dead zone, fast | <= 4 us | - | 4.749 | - | 6.231 | - | 3.97 | -2.23 | extracted core | open |
 | recovery from the dead zone, low-power | <= 40 us | 18.55 | - | 16.37 | - | 23.99 | - | 16 | extracted core | met |
 | settled VREF after the dead zone | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.6009 | 0.00943 | extracted core | met |
 | VREF after the dip | >= 0.588 and <= 0.612 V | 0.6015 | 0.6016 | 0.6026 | 0.6025 | 0.6012 | 0.6009 | 0.00943 | extracted core | met |
-| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.5692 | 0.5667 | - | - | - | - | 0.0267 | extracted core | met |
-| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07295 | -0.6767 | 1.605 | 2.215 | -1.693 | -3.802 | 0.198 | extracted core | met |
+| settled VREF after the MODE bursts | >= 0.588 and <= 0.612 V | 0.6015 | - | 0.6025 | - | 0.6012 | - | 0.00945 | extracted core | met |
+| mismatch samples from zero current, -40 to 125 C | >= 0.54 and <= 0.66 V | 0.6164 | 0.566 | - | - | - | - | 0.026 | extracted core | met |
+| op-amp systematic offset X - DA | >= -4 and <= 4 mV | 0.07243 | -0.6767 | 1.605 | 2.215 | -1.693 | -3.802 | 0.198 | extracted core | met |
 | op-amp tail source-drain voltage | >= 0.1 V | 0.5851 | 0.4938 | 0.1921 | 0.1335 | 1.053 | 0.9095 | 0.0335 | extracted core | met |
 | model against transistors, -40 to 125 C | <= 1 mV | 0.4517 | 0.03181 | 0.4299 | 0.0707 | 0.4568 | 0.01718 | 0.543 | model and extracted core | met |
 | box-method drift of the model's VREF | <= 20 ppm/C | 4.117 | 3.782 | 4.897 | 3.499 | 4.069 | 3.906 | 15.1 | model | met |
@@ -104,7 +106,7 @@ The op-amp's offset bench leaves the start-up out: with it the latch flips in th
 | largest gap, model to transistors | mV | 0.4517 | 0.03181 | 0.4299 | 0.0707 | 0.4568 | 0.01718 | model and extracted core |
 | VREF at 27 C | V | 0.6015 | 0.6016 | 0.6022 | 0.6022 | 0.6009 | 0.601 | model |
 | box-method drift, -40 to 125 C | ppm/C | 4.117 | 3.782 | 4.897 | 3.499 | 4.069 | 3.906 | model |
-| box-method drift of the same run's transistors (12 points) | ppm/C | 2.83 | 4.019 | 3.099 | 4.629 | 4.164 | 4.063 | extracted core |
+| box-method drift of the same run's transistors (12 points) | ppm/C | 2.901 | 4.019 | 3.149 | 4.629 | 4.255 | 4.063 | extracted core |
 | core current I0 at 27 C | uA | 1.063 | 1.063 | 0.9498 | 0.9498 | 1.225 | 1.225 | model |
 | delta VBE / VT at 27 C (ln 8 = 2.079) |  | 2.105 | 2.105 | 2.106 | 2.106 | 2.104 | 2.104 | model |
 | curvature current I_NL at 125 C | nA | 68.33 | 68.37 | 60.65 | 60.67 | 79.24 | 79.3 | model |
@@ -154,12 +156,12 @@ The drawn core's area is signoff's figure for `build/gds/vref_core.gds` in the s
 <!-- area: made by doc/datasheet.py -->
 | block | devices, um2 | estimated block, um2 |
 |---|---|---|
-| vref_bias | 21546 | 43093 |
+| vref_bias | 25775 | 51549 |
 | vref_opamp | 8982 | 17965 |
 | vref_curv | 178 | 355 |
 | vref_startup | 29255 | 58510 |
 | vref_core, drawn | - | 21438 |
-| macro, estimate | - | 141361 (0.141 mm2) |
+| macro, estimate | - | 149817 (0.150 mm2) |
 <!-- end of area -->
 
 ## Curves
@@ -190,13 +192,13 @@ The drawn core (`make layout-png`):
 
 ## Longer records
 
-Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). The crossings were run again on the cells of this sheet (`make crossings`, before CI's run of the same cells). The two records were made on the cells of the previous release, before the faster fast loop, the dead-zone floor, the re-centred curvature tail, the smaller divider MIMs and the held MODE change, and were not run again; the low-power op-amp, the core's DC sizes and the mirror they sample are unchanged, but the curvature tail and pair are not, so their figures are of the earlier cells.
+Runs that CI does not make are make targets; their results, failures too, are in the note Records (`doc/records.md`, written by `records/write.py`) and the note Crossings (`doc/crossings.md`, written by `crossings/run.py`). The crossings were run again on the cells of this sheet (`make crossings` on commit 085b02c, after CI's run of the same cells). The two records were made on the cells of the previous release, before the faster fast loop, the dead-zone floor, the re-centred curvature tail, the smaller divider MIMs, the held MODE change and the MODE fall delay, and were not run again; the low-power op-amp, the core's DC sizes and the mirror they sample are unchanged, but the curvature tail and pair are not, so their figures are of the earlier cells.
 
 | record | command | result |
 |---|---|---|
 | mismatch, 300 samples, tt, 27 C, low-power | `make mismatch-300` | sigma/mean 1.696 % (limit 2 %), VREF 0.5701 to 0.6275 V; the first 30 samples give CI's 1.787 % |
 | VREF against supply, 1.62 to 1.98 V, each corner and mode | `make supply-sweep` | line regulation -0.016 to +0.40 mV/V; the run at ff_hot exits 1 because its low-power supply current (8.43 uA at 1.98 V, 125 C) is above the 8 uA that the specification states at tt and 27 C only |
-| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | fast settling from EN (4.77 to 6.89 us) and from the dead zone (4.14 to 8.58 us) are missed at every crossing, as at the locked corners; X - DA is -4.11 mV at ff with high R and C, 125 C (row 4 mV); every other row holds: the MODE-switch rows at every crossing (step 0.54 to 1.05 mV), low-power settling from EN up to 32.2 us (fs, 125 C, 1.62 V), psrr_10k down to 34.0 dB (sf, -40 C, 1.62 V) |
+| crossings: the shortest bench of each block at twelve skewed corners | `make crossings` | fast settling from EN (4.77 to 6.89 us) and from the dead zone (4.14 to 8.58 us) are missed at every crossing, as at the locked corners; X - DA is -4.11 mV at ff with high R and C, 125 C (row 4 mV); every other row holds: the MODE-switch rows at every crossing (step 0.56 to 0.99 mV), low-power settling from EN up to 32.2 us (fs, 125 C, 1.62 V), psrr_10k down to 34.0 dB (sf, -40 C, 1.62 V) |
 
 ## Not characterised
 
@@ -205,6 +207,7 @@ Runs that CI does not make are make targets; their results, failures too, are in
 - The four blocks other than the core are not drawn: their wiring is estimated, and their layout parasitics, matching and area are not known.
 - Loads other than 1 pF, resistive loads on VREF, and the settling into a sampled (switched-capacitor) load.
 - Supply ramps other than the start-up bench's, supply steps other than the 0.9 V dip, and ripple above 10 MHz.
-- Supply steps and ripple during a MODE hold window (P3's gates are then held on their own gate capacitance), and the hold under mismatch: the dummies' charge, the junction leakage balance on the held nodes and the window's length are simulated on nominal devices only.
+- MODE bursts at spacings other than 4 us each way. One scratch run outside CI, with 4 us of fast mode every 38 us, so that each rise comes near the end of a low-power window and the holds are the longest (29.8 us, with 8.2 us between them), moved VREF by at most 0.88 mV at ff_hot over 1 ms (Design failures, "MODE bursts closer than the hold window").
+- Supply steps and ripple during a MODE hold window (P3's gates are then held on their own gate capacitance), and the hold under mismatch: the dummies' charge, the junction leakage balance on the held nodes, the window's length and the fall delay's are simulated on nominal devices only.
 - Temperature outside -40 to 125 C, ageing, ESD and latch-up, and package stress on the pnps and resistors.
 - The trim of the curvature current (a later release).
