@@ -13,11 +13,17 @@ xdut vdda 0 en mode vref roan_vref
 cload vref 0 1p
 
 .control
-save v(vref) v(en) v(mode) vdd#branch
+save v(vref) v(en) v(mode) vdd#branch v(vdda) v(xdut.xbias.hold)
 set wr_singlescale
 set wr_vecnames
 tran 10n 131u
 wrdata modeoff.dat v(vref) v(en) v(mode)
+
+* HOLD ON AS EN FALLS, as a share of VDDA
+meas tran hold_off find v(xdut.xbias.hold) at=54.99u
+meas tran vdda_off find v(vdda) at=54.99u
+let hold_share = hold_off/vdda_off
+print hold_share
 
 * POWER-DOWN INSIDE THE HOLD, LAST 5 US OF EN LOW
 meas tran ipd_a avg i(vdd) from=75u to=80u

@@ -35,9 +35,9 @@ xipst STA STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=
 * low, so a wake in low-power mode and a MODE fall before the start-up lets go switch
 * at once.
 xrfd VDDA SFD VSSA sky130_fd_pr__res_high_po w=0.69 l=1688   $ 800k, as xrw
-xpfd CFD VG SFD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ about 0.3 uA, as xpw
-xcfd VDDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=31.5 l=19 as=9.135 ad=9.135 ps=63.58 pd=63.58   $ gate capacitor 5 pF, 1.66 times xcw1: the delay outlasts the fast window; L 19, as xnmd
-xnfa CFD MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ W 2, as xnra: CFD empty 10 ns after MODE rises at tt (probed)
+xpfd CFD VG SFD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ 0.24 to 0.31 uA over the corners (probed), as xpw
+xcfd VDDA CFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=31.5 l=19 as=9.135 ad=9.135 ps=63.58 pd=63.58   $ gate capacitor, 1.66 times xcw1: the delay outlasts the fast window; 4.3 pF on the ramp at tt; L 19, as xnmd
+xnfa CFD MODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ W 2, as xnra: CFD empty within 7 ns of a MODE rise at every corner (probed)
 xpfp NFP STN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ W 8: full soon after a MODE fall while starting
 xpfq CFD MODE NFP VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * three inverters square the ramp, so MLR moves as sharply as at a MODE edge

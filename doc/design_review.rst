@@ -232,7 +232,7 @@ One reviewer, given the specification, the whole plan with its revision for the 
      - A MODE edge during the wake freezes G3 at the start's level for the whole window (VREF 1.09 V at ff_hot, fast mode, MODE falling 1.5 us after EN); EN falling inside a hold leaves G3 unclamped once a bank-copy delay stops, and P3 drives about 3 uA into the VREF pull-down.
      - medium
      - A latch arms the hold only at the end of the first window after the start-up lets go (the window is held empty while the start-up runs and in power-down, and every switch of the legs restarts it), so the wake settles with G3 on VG or the filter; EN low (through the start-up's state) disarms it at once, and a PMOS clamp pulls G3 to VDDA with VG, so P3 is off.
-     - modewake (MODE switched 0.5, 1.5 and 3 us after EN rises, both ways) with modewake_settle1 to 3 (5.0 to 26.9 us against 40) and modewake_vref1 to 3; modeoff (EN falling 5 us into the hold) with modeoff_ipd (3.3 to 9.5 nA at 27 C against 20 nA), modeoff_reenable and modeoff_vref; power-up with MODE high is the startup bench in fast mode.
+     - modewake (MODE switched 0.5, 1.5 and 3 us after EN rises, both ways) with modewake_settle1 to 3 (5.0 to 26.9 us against 40) and modewake_vref1 to 3; modeoff (EN falling 5 us into the hold, which modeoff_in_hold checks) with modeoff_ipd (3.3 to 9.5 nA at 27 C against 20 nA), modeoff_reenable and modeoff_vref; power-up with MODE high is the startup bench in fast mode.
    * - 33
      - Bursts 4 us apart keep restarting the window, so held G3 leaks and VREF rises 18 mV in 1 ms at ff_hot.
      - high

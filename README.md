@@ -34,7 +34,7 @@ I_NL grows as exp(-(0.6 VBE1 - 0.46 VREF)/(n VT)), so it lifts the hot end of th
 
 The start-up holds its state in a latch. EN low presets it to start, so it acts from the EN edge: a 4.1 pF capacitor shares its charge with VG, a 12 uA pull-up lifts DA with X tied to it, and a start diode beside the load bounds the bank (VREF at the release 0.38 V at ss_cold to 1.09 V at ff_hot). While it runs, the fast tail leg also feeds the pair, so the pair's source is at its working level when the start-up lets go. The comparator (node A against an eight-unit replica VBE) sets the latch once Q1 conducts, and from then on a MODE switch cannot fire it. Only EN low puts it back to start. Beside it a floor guards the dead zone, where R2 carries all of the core current and the op-amp sees no error: a copy of the bank at a quarter of I0 feeds a small copy of node A (one pnp behind a resistor of R1's kind, over a resistor of R2's kind), and while that copy lies under node A (bank under 0.79 to 0.82 of I0 at -40 C, 0.72 to 0.74 at 27 C, 0.61 to 0.62 at 125 C) a bounded current of about 0.1 uA flows into X, so the second stage pulls VG down as it would on an error. The floor only ever pushes the bank up, holds it from the zero-current state as well, and so brings the reference back after a supply dip with EN tied to VDDA or a slide into the dead zone.
 
-MODE adds, by drain switches, a 4.4 uA fast tail that copies its own reference diode at its own 0.05 V of degeneration (the 0.4 uA low-power tail then leaves the pair's source, for headroom), three fast load legs a side with fifteen fast second-stage legs at the load's density, and a 10 uA fast MPD leg, so X stays within 4 mV of DA and VREF moves by under 0.3 mV with MODE once settled. The fast loop crosses over at 387 to 617 kHz with 56 to 63 degrees; the divider MIMs (1.4 pF) across the upper tap segments set the fast margin at ss_cold, and nothing else loads node A. In low-power mode a 1.32 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 46 to 50 kHz crossover; in fast mode the filter capacitor leaves the P3 gates, and a replica leg holds its lower plate near VG, so nothing slow hangs on VG. A MODE rise switches the legs at once. A MODE fall switches them only once MODE has stayed low for 10 to 11 us (a bank copy charging a gate capacitor), so a low-power gap shorter than that is spent in fast mode. The legs switch 0.17 to 0.44 us after this decoded MODE, and the output branch is held through the change: P3's gates (with the curvature tail's gate) and the curvature pair's gate are cut off from VG, the filter and the TC tap for a window from each switch, 6.5 to 6.9 us into fast mode and 21 to 24 us into low power, while VG settles in the new mode. A switch inside a window restarts it, so a hold never ends as the legs switch. Because a fall comes at least 9.9 us after the rise before it, every fast window ends 3.4 us or more before the legs can switch again, and a hold lasts at most one low-power window and one fast window before the loop takes P3's gates and the curvature pair's gate back, however close the MODE bursts come. The hold is armed only at the end of the first window after the start-up lets go, and EN low disarms it and pulls P3's gates to VDDA. VREF moves by 0.42 to 0.86 mV through a MODE change at the three corners, and by 0.45 to 0.86 mV through 1 ms of MODE bursts 4 us fast and 4 us low-power (row modeburst_move, 1 mV); what it steps to when a window ends is the difference between the modes' settled values, under 0.3 mV on nominal devices.
+MODE adds, by drain switches, a 4.4 uA fast tail that copies its own reference diode at its own 0.05 V of degeneration (the 0.4 uA low-power tail then leaves the pair's source, for headroom), three fast load legs a side with fifteen fast second-stage legs at the load's density, and a 10 uA fast MPD leg, so X stays within 4 mV of DA and VREF moves by under 0.3 mV with MODE once settled. The fast loop crosses over at 387 to 617 kHz with 56 to 63 degrees; the divider MIMs (1.4 pF) across the upper tap segments set the fast margin at ss_cold, and nothing else loads node A. In low-power mode a 1.32 MOhm nulling resistor and a filter on the P3 gates keep supply ripple from being amplified above the 46 to 50 kHz crossover; in fast mode the filter capacitor leaves the P3 gates, and a replica leg holds its lower plate near VG, so nothing slow hangs on VG. A MODE rise switches the legs at once. A MODE fall switches them only once MODE has stayed low for 10 to 11 us (a bank copy charging a gate capacitor), so a low-power gap shorter than that is spent in fast mode. The legs switch 0.17 to 0.44 us after this decoded MODE, and the output branch is held through the change: P3's gates (with the curvature tail's gate) and the curvature pair's gate are cut off from VG, the filter and the TC tap for a window from each switch, 6.5 to 6.9 us into fast mode and 21 to 24 us into low power, while VG settles in the new mode. A switch inside a window restarts it, so a hold never ends as the legs switch. Because a fall comes at least 10 us after the rise before it, every fast window ends 3.5 us or more before the legs can switch again, and a hold lasts at most one low-power window and one fast window before the loop takes P3's gates and the curvature pair's gate back, however close the MODE bursts come. The hold is armed only at the end of the first window after the start-up lets go, and EN low disarms it and pulls P3's gates to VDDA. VREF moves by 0.42 to 0.86 mV through a MODE change at the three corners, and by 0.45 to 0.86 mV through 1 ms of MODE bursts 4 us fast and 4 us low-power (row modeburst_move, 1 mV); what it steps to when a window ends is the difference between the modes' settled values, under 0.3 mV on nominal devices.
 
 The core is drawn by `layout/vref_core.py` (klayout.db), which reads every size from `cells/vref_core.spice`: a 5 by 5 array of the kit's pnp with Q1 at the centre, the eight Q2 units around it and sixteen dummies on the ring; the input pair as 48 fingers in ABBA order with two dummy fingers at each end in its own well; R1, R2A, R2B and R4 as 148 interleaved strips with a dummy strip at each end; the two divider MIMs. Each resistor is drawn as strips in series, and the schematic lists the same strips (written by `cells/core_strips.py`), because every strip carries its own head resistance. `make layout` writes `build/gds/vref_core.gds`; no GDS is committed. The layout passes the kit's KLayout deck and Magic's DRC with no error and matches its schematic in netgen, and every bench simulates its extracted netlist (Magic, capacitance), while the other four blocks stay schematic with estimated wire loads.
 

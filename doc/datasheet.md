@@ -32,7 +32,7 @@ Every figure in this sheet is untrimmed: no device, resistor or current is adjus
 | 1 | 0 | low-power | see idd_lp below (8 uA limit) | see settle_lp (40 us limit) | op-amp tail 0.4 uA, 1.2 MOhm nulling resistor, filter on the P3 gates |
 | 1 | 1 | fast | see idd_fast below (40 uA limit) | see settle_fast (4 us limit, open) | tail 4.4 uA from its own reference diode, with fast load, second-stage and MPD legs |
 
-A MODE change while EN is high does not restart the reference: the start-up latch stays released. A MODE rise takes effect at once. A MODE fall takes effect only once MODE has stayed low for 10 to 11 us over the corners (9.9 us at ss_cold, 11.0 us at ff_hot), so a low-power gap shorter than that keeps the fast legs, and the fast supply current, through it. The mode legs switch 0.17 to 0.44 us after the change takes effect, and for a window from each switch (6.5 to 6.9 us into fast mode, 21 to 24 us into low power over the corners) P3's gates, the curvature tail's gate and the curvature pair's gate are held, so VREF moves by under 0.9 mV through the change (rows modestep_glitch, modestep_low, modestep_high) and stays inside the 0.2 % band after it (mode_rise_settle, mode_fall_settle). A switch inside a window restarts it, so pulses and gaps shorter than the window are held through, and a pulse into low power shorter than the fall delay leaves VREF where it was (modepulse rows). Because a fall takes effect at least 9.9 us after the rise before it, every fast window ends 3.4 us or more before the legs can switch again, and a hold lasts at most one low-power window and one fast window, so MODE bursts of any spacing leave VREF regulated. Through 1 ms of bursts, 4 us fast and 4 us low-power, the legs stay in fast mode from the first rise until the fall delay after the last fall, and VREF moves by at most 0.69, 0.45 and 0.86 mV at tt, ss_cold and ff_hot (modeburst_move, 1 mV, and modeburst_vref). The hold is armed only at the end of the first window after the start-up lets go, and while the start-up runs a MODE fall takes effect at once: a MODE edge while it runs leaves the wake to settle in the new mode, and a fall after it has let go is delayed as at any other time, so the wake settles in fast mode first (modewake rows). EN low disarms the hold and pulls P3's gates to VDDA, so power-down inside a hold draws no more than power-down alone (modeoff rows). When a window ends VREF moves to the new mode's settled value; on nominal devices the modes differ by under 0.3 mV. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
+A MODE change while EN is high does not restart the reference: the start-up latch stays released. A MODE rise takes effect at once. A MODE fall takes effect only once MODE has stayed low for 10 to 11 us over the corners (10.0 us at ss_cold, 11.0 us at tt and ff_hot), so a low-power gap shorter than that keeps the fast legs, and the fast supply current, through it. The mode legs switch 0.17 to 0.44 us after the change takes effect, and for a window from each switch (6.5 to 6.9 us into fast mode, 21 to 24 us into low power over the corners) P3's gates, the curvature tail's gate and the curvature pair's gate are held, so VREF moves by under 0.9 mV through the change (rows modestep_glitch, modestep_low, modestep_high) and stays inside the 0.2 % band after it (mode_rise_settle, mode_fall_settle). A switch inside a window restarts it, so pulses and gaps shorter than the window are held through, and a pulse into low power shorter than the fall delay leaves VREF where it was (modepulse rows). Because a fall takes effect at least 10 us after the rise before it, every fast window ends 3.5 us or more before the legs can switch again, and a hold lasts at most one low-power window and one fast window, so MODE bursts of any spacing leave VREF regulated. Through 1 ms of bursts, 4 us fast and 4 us low-power, the legs stay in fast mode from the first rise until the fall delay after the last fall, and VREF moves by at most 0.69, 0.45 and 0.86 mV at tt, ss_cold and ff_hot (modeburst_move, 1 mV, and modeburst_vref). The hold is armed only at the end of the first window after the start-up lets go, and while the start-up runs a MODE fall takes effect at once: a MODE edge while it runs leaves the wake to settle in the new mode, and a fall after it has let go is delayed as at any other time, so the wake settles in fast mode first (modewake rows). EN low disarms the hold and pulls P3's gates to VDDA, so power-down inside a hold draws no more than power-down alone (modeoff rows). When a window ends VREF moves to the new mode's settled value; on nominal devices the modes differ by under 0.3 mV. A supply dip to 0.9 V with EN tied to VDDA is brought back by the start-up's floor, which lifts a bank that sits under about 0.6 to 0.8 of its working current (rows supplydip_vref and supplydip_recover); a bank forced into the dead zone with EN high recovers the same way (rows deadzone_recover_fast, deadzone_recover_lp and deadzone_vref).
 
 ## Results at each corner
 

@@ -334,8 +334,8 @@ Figures of met rows that the held change worsened, from the CI run of c61a010 ag
 ## MODE bursts closer than the hold window (bias, tt, ss_cold, ff_hot, modeburst)
 - Failed: from a settled low-power wake, 1 ms of MODE bursts (4 us fast, 4 us low-power, from 60 us) moved VREF by 18.05 mV at ff_hot, 2.28 mV at tt and 2.15 mV at ss_cold against the project's 1 mV (row modeburst_move, `signoff sim signoff/roan_vref.toml modeburst --corner C` on the tree of ed5cc1c). At ff_hot VREF rose about 18 mV per ms and was still rising at the end of the train (0.6193 V, outside the project's 0.588 to 0.612 V window).
 - Cause: every MODE edge emptied CW and restarted the window, so edges closer than 6.5 to 6.9 us into fast mode or 21 to 24 us into low power kept G3 and TCH held for as long as the bursts lasted. At 125 C junction leakage pulls the held G3 down, so P3's current and VREF rise. No MODE bench ran a train of bursts, and at 125 C the leakage needs about 55 us to move VREF by 1 mV.
-- Fix: a MODE fall delay ahead of the decode. The legs leave fast mode only once MODE has stayed low for 9.9, 10.8 and 11.0 us (ss_cold, tt, ff_hot; a bank copy of about 0.3 uA charging a 5 pF gate capacitor, as the window's own), while a rise switches them at once, as before. The window still restarts at every switch of the legs, but a fall now comes at least one fall delay after the rise before it, so every fast window (6.5 to 6.9 us) ends with 3.4 us or more to spare, and a hold lasts at most one low-power window and one fast window before the loop takes G3 and TCH back. Through the bursts the legs stay in fast mode after the first rise, so VREF moves only at the first window's end and at the entry into low power after the last burst: 0.69, 0.45 and 0.86 mV at tt, ss_cold and ff_hot in the CI run of 085b02c. A scratch copy of the bench at ff_hot (cells of 75026e4) with 4 us of fast mode every 38 us, so that each rise comes near the end of a low-power window, held 29.8 us at a time with 8.2 us between holds, and VREF moved by at most 0.88 mV over 1 ms.
-- Failed on the way: the fall delay's capacitor at L 24 has no model bin (the kit's PMOS stops at L 20); L 19, as the delay inverter. The first cut held the delay capacitor full while the start-up ran whatever MODE was, so in fast mode it would have been emptied at the start-up's release, kicking VG through the bank copy's gate during the wake as CW's reset does; changed, before the wake was run, to a pull-up that acts only with MODE low, and a reset by MODE alone. A first cut with one inverter between the ramp and the NOR gave that input a 1 us edge; the ramp is squared by three inverters, as the window's by two. The pull-up that fills CFD while the start-up runs was first of the decode's sizes (W 0.84), and lifted CFD by only 0.36 V in 0.3 us: with MODE falling 1.5 us after EN in fast mode at tt the start-up let go first, the bank copy finished the ramp, and the legs switched 5 us later, before the hold was armed (modewake_settle2 26.82 us against 21.12 us before the fall delay, CI run of 75026e4); at W 8 it reads 21.26 us. A MODE fall within about 0.1 us of the let-go can still leave CFD part full, so that the legs switch up to one fall delay later, possibly before the hold is armed; that case was not simulated.
+- Fix: a MODE fall delay ahead of the decode. The legs leave fast mode only once MODE has stayed low for 10.0, 11.0 and 11.0 us (ss_cold, tt, ff_hot, probed on the final cells; a bank copy of 0.24 to 0.31 uA charging a PMOS gate capacitor of 600 um2, 4.3 pF on the ramp at tt, as the window's own), while a rise switches them at once, as before. The window still restarts at every switch of the legs, but a fall now comes at least one fall delay after the rise before it, so every fast window (6.5 to 6.9 us) ends with 3.5 us or more to spare, and a hold lasts at most one low-power window and one fast window before the loop takes G3 and TCH back. Through the bursts the legs stay in fast mode after the first rise, so VREF moves only at the first window's end and at the entry into low power after the last burst: 0.69, 0.45 and 0.86 mV at tt, ss_cold and ff_hot in the CI run of 085b02c. A scratch copy of the bench at ff_hot (cells of 75026e4) with 4 us of fast mode every 38 us, so that each rise comes near the end of a low-power window, held 29.8 us at a time with 8.2 us between holds, and VREF moved by at most 0.88 mV over 1 ms. The modeoff bench now drops MODE 11 us earlier in its fast-mode case, so that EN still falls 5 us into the hold; its row modeoff_in_hold reads HOLD as EN falls, so that a later change of the fall delay cannot move the bench out of the hold unseen. Probes of the final cells at the three corners (modestep and modeburst decks) show the delay's bank copy at 0.24 to 0.31 uA in fast mode and about 0.1 nA in low power, CFD emptied within 7 ns of a MODE rise, and, through the bursts, CFD at no more than 0.28 V against a threshold of 0.63 to 0.77 V, with MLR low and one hold of 6.5 to 6.9 us.
+- Failed on the way: the fall delay's capacitor at L 24 has no model bin (the kit's PMOS stops at L 20); L 19, as the delay inverter. The first cut held the delay capacitor full while the start-up ran whatever MODE was, so in fast mode it would have been emptied at the start-up's release, kicking VG through the bank copy's gate during the wake as CW's reset does; changed, before the wake was run, to a pull-up that acts only with MODE low, and a reset by MODE alone. A first cut with one inverter between the ramp and the NOR gave that input a 1 us edge; the ramp is squared by three inverters, as the window's by two. The pull-up that fills CFD while the start-up runs was first of the decode's sizes (W 0.84), and lifted CFD by only 0.36 V in 0.3 us: with MODE falling 1.5 us after EN in fast mode at tt the start-up let go first, the bank copy finished the ramp, and the legs switched 5 us later, before the hold was armed (modewake_settle2 26.82 us against 21.12 us before the fall delay, CI run of 75026e4); at W 8 it reads 21.26 us. A MODE fall just before the let-go can still leave CFD part full, so that the legs switch up to one fall delay later, before the hold is armed. Scratch copies of the modewake deck in fast mode, with MODE falling 0.3 us to 20 ns before and 20 ns after the let-go, show that window to be about 15 ns wide: at tt a fall 10 ns before it switched the legs 5.1 us after the let-go, unheld, and VREF settled 26.8 us after EN against 20.3 us for a fall well inside the start (ss_cold: 25.9 against 24.8 us); falls 5 ns before it or later took the delay and a held switch (5.9 us at tt, 6.5 us at ss_cold). Every case is inside the 40 us of the wake rows.
 - Failed: CFD had no level of its own while the bank was off with EN high. The model bench's offset deck, whose DC sweep drives VG to VDDA, flipped the legs to fast mode part way through a sweep at tt in low-power mode and stopped with no zero crossing (CI run of 8a70447); in the CI run of 75026e4 the same float had moved the fitted low-power offset at ss_cold (model fit 0.430 to 0.453 mV, model drift 4.897 to 4.969 ppm/C). Fix: a weak PMOS keeper on FDA holds CFD full once it is past the threshold, so the fall delay no longer rests on the bank copy in low-power mode.
 - Integration error: a hold that starts at a MODE fall now starts on a ramp inside the circuit, which gives ngspice no source breakpoint, and the trapezoidal rule rings at the hold switch as it opens. At ff_hot the burst row reads 0.86 mV under signoff's settings, 0.74 mV with reltol 1e-4 and a 5 ns step, and a probe of modestep (low-power base, ff_hot) reads 0.86 mV with the trapezoidal rule and 0.70 mV with the gear method, against 0.68 mV with both on the cells before the fall delay (scratch copies of the signoff decks, cells of 75026e4). The signoff figures are therefore up to about 0.2 mV pessimistic at the hold's edges.
 
@@ -344,5 +344,5 @@ Figures of met rows that the fall delay worsened, from the CI run of 085b02c aga
 - VREF step at a MODE switch 0.679 to 0.861 mV at ff_hot in the low-power base and 0.703 to 0.726 mV at tt in the fast base, and the lowest VREF through the switches 0.6005 to 0.6003 V at ff_hot and 0.6010 to 0.6009 V at tt. Through the MODE pulses 0.803 to 0.965 mV at ff_hot in the fast base, 0.685 to 0.889 mV at ff_hot in the low-power base and 0.684 to 0.758 mV at tt in the fast base, the lowest VREF 0.6004 to 0.6003 V at ff_hot and the highest 0.6017 to 0.6019 V there. These are the entries into low power, which now start on the fall delay's ramp, and the integration error above is most of the change. The worst over the corners rose from 0.920 to 0.965 mV for the pulses and fell from 0.906 to 0.861 mV for a single switch.
 - Box drift in low-power mode 3.029 to 3.074 ppm/C at tt and 3.94 to 3.98 ppm/C at ff_hot. The low-power sweep's points scatter by up to 40 uV between neighbouring temperatures on both trees (one settled transient a point); a run of the tt deck on the previous cells against the CI run of 75026e4 moved 5 of its 34 points by 6 to 36 uV, while the other points agreed within 0.2 uV. The cause of the scatter was not looked for further.
 - Smaller changes: settling from EN in low power at tt 24.16 to 24.17 us, start-up in fast mode at ss_cold 7.581 to 7.582 us, EN re-rise after 1 us low 21.93 to 21.94 us (tt, low power), 4.826 to 4.828 us (tt, fast) and 27.33 to 27.34 us (ff_hot, low power), modewake in the low-power base by 3 to 15 ns, and in the fast base 21.12 to 21.26 us (tt, MODE at 1.5 us), 26.81 to 26.90 and 23.61 to 23.64 us (ss_cold, 0.5 and 3 us); phase margin in low power 55.54 to 55.53 degrees at tt and 58.76 to 58.75 at ss_cold; the smallest supply rejection in fast mode at tt 16.62 to 16.61 dB. The lowest mismatch start sample went from 0.5667 to 0.5660 V: with more devices each seed draws other values (sigma/mean 1.861 to 1.401 %).
-- Estimated area of vref_bias 43093 to 51549 um2 and of the macro 0.141 to 0.150 mm2 (the datasheet's estimate): the fall delay's 800 kOhm resistor, 3537 um2 with its spacing, and its 5 pF gate capacitor. The resistor degenerates the bank copy so that the delay holds over the corners, as the window's does.
+- Estimated area of vref_bias 43093 to 51549 um2 and of the macro 0.141 to 0.150 mm2 (the datasheet's estimate): the fall delay's 800 kOhm resistor, 3537 um2 with its spacing, and its gate capacitor. The resistor degenerates the bank copy so that the delay holds over the corners, as the window's does.
 - CI time 29 min 52 s to 33 min 58 s for the whole script (spec 1019 to 1195 s, faults 748 to 815 s). The three 1 ms runs of the burst bench take about 200 s each; in the first CI run they started last and the spec took 1333 s, so its rows now come first among the project's. The faults, which run no new bench, took 9 % longer than at the previous landing, so part of the rise is the machine.
